@@ -1,0 +1,35 @@
+krelog headroom testbench
+
+.param pva=vdd pvd=vdig vin=0.8
+
+vdda vdda 0 {pva}
+vpd pd 0 0
+xbias vdda 0 pd vbp vbn krelog_bias
+
+* preamp with both inputs at the top of the range
+vinp inp_s 0 {vin}
+vinn inn_s 0 {vin}
+rinp inp_s inp 500
+rinn inn_s inn 1k
+cinn inn 0 2p
+xpre inp inn outp outn 0 vdda pd vbp vdda 0 krelog_preamp
+cop outp 0 5f
+con outn 0 5f
+
+* replica of one tail unit at the tail's own terminal voltages, for its Vdsat
+esrc rep_s 0 xpre.top 0 1
+edrn rep_d 0 xpre.tail1 0 1
+xrep rep_d vbp rep_s vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+save xpre.top xpre.tail1 @m.xrep.msky130_fd_pr__pfet_01v8[vdsat]
+tran 1n 600n
+meas tran vtop find v(xpre.top) at=580n
+meas tran vtail find v(xpre.tail1) at=580n
+meas tran vdsat find @m.xrep.msky130_fd_pr__pfet_01v8[vdsat] at=580n
+let preamp_tail_mv = 1000 * (vtop - vtail - abs(vdsat))
+echo preamp_tail_mv = $&preamp_tail_mv
+.endc
+.end

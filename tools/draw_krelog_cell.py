@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Draw xschem/krelog_cell.sch"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from schematic import Schematic, mim, mos, wire_load  # noqa: E402
+
+# ratio array in 53 fF units, Cr_128 first
+RATIO_UNITS = [488, 117, 42, 18, 8, 4, 2, 1]
+THIRD_INDEX = 4          # Cr_8 is 8 units plus three in series
+STORAGE_UNITS = 52       # Cs total is 53.75 units with the half-step element and parasitics
+BOTTOM_PLATE_FF = 2.0    # estimate per unit, metal3 plate to substrate
+TOP_PLATE_FF = 0.05      # estimate per unit, capm plate and its via stack
+
+
+def tg(sheet, name, a, b, gate, gate_b, wn, wp, note=""):
+    mos(sheet, "n", f"{name}N", a, gate, b, "VSSA", wn, note=note)
+    mos(sheet, "p", f"{name}P", a, gate_b, b, "VDDA", wp)
+
+
+def main(path):
+    sheet = Schematic("krelog recurrent cell", columns=8)
+    bits = range(7, -1, -1)
+
+    # ports
+    sheet.ports(["VREF", "VS", "F", "FIN"], "inout")
+    gates = ["LA", "LA_B", "LB", "LB_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
+             "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS",
+             "BV7", "BV7_B"]
+    gates += [f"TB{k}" for k in bits] + [f"TB{k}_B" for k in bits]
+    gates += [f"TA{k}" for k in bits if k < 7] + [f"TA{k}_B" for k in bits if k < 7]
+    gates += [f"BF{k}" for k in bits] + [f"BF{k}_B" for k in bits] + [f"BS{k}" for k in bits]
+    sheet.ports(gates, "in")
+    sheet.ports(["VDDA", "VSSA"], "inout")
+
+    # storage capacitors
+    for node in "AB":
+        mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
+        wire_load(sheet, f"CW{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
+        wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
+
+    # half-step elements, two units in series
+    mim(sheet, "CHA1", "A", "HMA", 1, "half unit: alpha^0.5 - 1 of Cs")
+    mim(sheet, "CHA2", "HMA", "HBA", 1)
+    mim(sheet, "CHB1", "B", "HMB", 1, "B carries the same element, grounded, to match A")
+    mim(sheet, "CHB2", "HMB", "VSSA", 1)
+    wire_load(sheet, "CPHA", "HBA", f"{BOTTOM_PLATE_FF}f", "bottom plate estimate")
+    tg(sheet, "SHV", "HBA", "VREF", "HV", "HV_B", 1, 1, "zeroes the element while A loads")
+    mos(sheet, "n", "SHS", "HBA", "HS", "VSSA", "VSSA", 1, note="half-step share")
+
+    # ratio capacitors, top plate on the storage side
+    for k, units in zip(bits, RATIO_UNITS):
+        top, bottom = f"RT{k}", f"RB{k}"
+        mim(sheet, f"CR{k}", top, bottom, units, f"Cr_{2 ** k}: (alpha^{2 ** k} - 1) Cs")
+        total = units + (1 / 3 if k == THIRD_INDEX else 0)
+        if k == THIRD_INDEX:
+            mim(sheet, "CR4S1", top, "RM4A", 1, "third of a unit: three in series")
+            mim(sheet, "CR4S2", "RM4A", "RM4B", 1)
+            mim(sheet, "CR4S3", "RM4B", bottom, 1)
+        wire_load(sheet, f"CPB{k}", bottom, f"{total * BOTTOM_PLATE_FF:.2f}f", "bottom plate estimate")
+        wire_load(sheet, f"CPT{k}", top, f"{total * TOP_PLATE_FF + 5:.2f}f", "top plate and wire estimate")
+
+        # top plate switches open and close only while their node is driven, so they can be wide
+        wide = 4 if k >= 4 else 2
+        tg(sheet, f"STB{k}", top, "B", f"TB{k}", f"TB{k}_B", wide, wide, "share current, node driven")
+        if k < 7:
+            tg(sheet, f"STA{k}", top, "A", f"TA{k}", f"TA{k}_B", wide, wide)
+        else:
+            tg(sheet, "STA7", "RT7", "A", "VSSA", "VDDA", wide, wide, "always off: matches B's junctions")
+
+        # bottom plate on the follower or on VSSA
+        tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", wide, wide, "charges the plate parasitic")
+        mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
+    tg(sheet, "SBV7", "RB7", "VREF", "BV7", "BV7_B", 4, 4, "Cr_128 zeroed at VREF for trial 1")
+
+    # load, reset and copy
+    for node in "AB":
+        tg(sheet, f"SL{node}", node, "VREF", f"L{node}", f"L{node}_B", 2, 4, "loads 2.85 pF in 200 ns")
+        mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 4, note="resets Cs + Cr_64 in 7 ns")
+        tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
+           "wide copy: Ron (Cs + Cr_64) settles trial 2")
+        tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 1, 1, "minimum copy, opens last")
+        mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 0.5, note="half-size dummy")
+        mos(sheet, "p", f"DCM{node}P", node, f"CM{node}", node, "VDDA", 0.5)
+    mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
+
+    # follower input selection
+    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.5, 0.5, "minimum: few fC on the holder")
+    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.5, 0.5)
+    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.5, 0.5)
+    wire_load(sheet, "CWFIN", "FIN", "10f")
+    wire_load(sheet, "CWF", "F", "100f", "wire-load estimate: follower output bus")
+
+    sheet.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parents[1] / "xschem/krelog_cell.sch")
