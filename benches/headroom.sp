@@ -19,17 +19,36 @@ con outn 0 5f
 * replica of one tail unit at the tail's own terminal voltages, for its Vdsat
 esrc rep_s 0 xpre.top 0 1
 edrn rep_d 0 xpre.tail1 0 1
-xrep rep_d vbp rep_s vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrep rep_d vbp rep_s vdda sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* follower at the top of the range, sinking rail on VSSA as in the analog top
+vaz az 0 0
+vazb azb 0 {pvd}
+vfin fin_s 0 {vin}
+rfin fin_s fin 1k
+xfol fin f az azb pd vbp vbn 0 vdda 0 krelog_follower
+cf f 0 150f
+
+* replica of the follower tail at its own terminal voltages
+eftail frep_d 0 xfol.tail 0 1
+efgate frep_g 0 xfol.vbpt 0 1
+xfrep frep_d frep_g vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1
-save xpre.top xpre.tail1 @m.xrep.msky130_fd_pr__pfet_01v8[vdsat]
+save vdda xpre.top xpre.tail1 @m.xrep.msky130_fd_pr__pfet_01v8[vdsat] xfol.tail @m.xfrep.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 600n
 meas tran vtop find v(xpre.top) at=580n
 meas tran vtail find v(xpre.tail1) at=580n
 meas tran vdsat find @m.xrep.msky130_fd_pr__pfet_01v8[vdsat] at=580n
 let preamp_tail_mv = 1000 * (vtop - vtail - abs(vdsat))
 echo preamp_tail_mv = $&preamp_tail_mv
+meas tran ftail find v(xfol.tail) at=580n
+meas tran fvdsat find @m.xfrep.msky130_fd_pr__pfet_01v8[vdsat] at=580n
+meas tran fvdda find v(vdda) at=580n
+let follower_tail_mv = 1000 * (fvdda - ftail - abs(fvdsat))
+echo follower_tail_mv = $&follower_tail_mv
 .endc
 .end

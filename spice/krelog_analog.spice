@@ -1,18 +1,19 @@
 * krelog analog top
 
-.subckt krelog_analog VIN VREF CLK PD P_SMP P_LOAD P_AZ P_OS P_FINV P_FINA P_FINB P_COPYA P_COPYB P_RSTA P_RSTB
-+ P_RSTFH P_RSTFL P_LEN P_BF7 P_BF6 P_BF5 P_BF4 P_BF3 P_BF2 P_BF1 P_BF0 P_BS7 P_BS6 P_BS5 P_BS4 P_BS3 P_BS2
-+ P_BS1 P_BS0 P_ATA6 P_ATA5 P_ATA4 P_ATA3 P_ATA2 P_ATA1 P_ATA0 P_ATB7 P_ATB6 P_ATB5 P_ATB4 P_ATB3 P_ATB2 P_ATB1
-+ P_ATB0 DP DN Q VDDA VSSA VDDD VSSD
+.subckt krelog_analog VIN VREF CLK PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV
++ E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5
++ E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS E_LATCH
++ E_PUMPP E_PUMPN K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 DP DN Q VDDA VSSA VDDD VSSD
 
-* switch drivers on the digital supply
-Xdrivers CLK PD P_SMP P_LOAD P_AZ P_OS P_FINV P_FINA P_FINB P_COPYA P_COPYB P_RSTA P_RSTB P_RSTFH P_RSTFL P_LEN
-+ P_BF7 P_BF6 P_BF5 P_BF4 P_BF3 P_BF2 P_BF1 P_BF0 P_BS7 P_BS6 P_BS5 P_BS4 P_BS3 P_BS2 P_BS1 P_BS0 P_ATA6 P_ATA5
-+ P_ATA4 P_ATA3 P_ATA2 P_ATA1 P_ATA0 P_ATB7 P_ATB6 P_ATB5 P_ATB4 P_ATB3 P_ATB2 P_ATB1 P_ATB0 LA LA_B LB LB_B RA
-+ RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV HV_B HS BV7 BV7_B TB7 TB6 TB5 TB4
-+ TB3 TB2 TB1 TB0 TB7_B TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4 TA3 TA2 TA1 TA0 TA6_B TA5_B TA4_B
-+ TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B BF4_B BF3_B BF2_B BF1_B BF0_B BS7
-+ BS6 BS5 BS4 BS3 BS2 BS1 BS0 SAMP SAMP_B BOT BOT_B AZON AZON_B OSON OSON_B LATCH CLK_P CLK_N PDA VDDD VSSD krelog_drivers
+* switch drivers and delay taps on the digital supply
+Xdrivers CLK PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5
++ E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5 E_BF4 E_BF3 E_BF2
++ E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS E_LATCH E_PUMPP E_PUMPN LA
++ LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV HV_B HS BV7 BV7_B
++ TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TB7_B TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4 TA3 TA2 TA1 TA0
++ TA6_B TA5_B TA4_B TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B BF4_B BF3_B BF2_B
++ BF1_B BF0_B BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 SAMP SAMP_B BOT BOT_B AZON AZON_B OSON OSON_B LATCH CLK_P CLK_N
++ PDA K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 VDDD VSSD krelog_drivers
 
 * recurrent cell
 Xcell VREF VS F FIN LA LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV
@@ -20,11 +21,11 @@ Xcell VREF VS F FIN LA LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB C
 + TA3 TA2 TA1 TA0 TA6_B TA5_B TA4_B TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B
 + BF4_B BF3_B BF2_B BF1_B BF0_B BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 VDDA VSSA krelog_cell
 
-* sampler, bias, follower, negative rail
+* sampler, bias and follower
+* The follower's sinking rail is on VSSA until krelog_negrail holds its load.
 Xsampler VIN VS SAMP SAMP_B BOT BOT_B VDDA VSSA krelog_sampler
 Xbias VDDA VSSA PDA VBP VBN krelog_bias
-Xfollower FIN F AZON AZON_B PDA VBP VBN VNEG VDDA VSSA krelog_follower
-Xnegrail CLK_P CLK_N PDA VNEG VDDA VSSA krelog_negrail
+Xfollower FIN F AZON AZON_B PDA VBP VBN VSSA VDDA VSSA krelog_follower
 
 * comparator: keep while the candidate on F stays above VS
 Xpreamp F VS OUTP OUTN OSON OSON_B PDA VBP VDDA VSSA krelog_preamp

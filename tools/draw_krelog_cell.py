@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 # ratio array in 53 fF units, Cr_128 first
-RATIO_UNITS = [488, 117, 42, 18, 8, 4, 2, 1]
-THIRD_INDEX = 4          # Cr_8 is 8 units plus three in series
-STORAGE_UNITS = 52       # Cs total is 53.75 units with the half-step element and parasitics
+RATIO_UNITS = [494, 117, 42, 18, 8, 4, 2, 1]
+THIRD_INDEX = 3          # Cr_8 is 8 units plus three in series
+STORAGE_UNITS = 50       # Cs total is 53.75 units with the trim, the half-step element and parasitics
 BOTTOM_PLATE_FF = 2.0    # estimate per unit, metal3 plate to substrate
 TOP_PLATE_FF = 0.05      # estimate per unit, capm plate and its via stack
 
@@ -38,7 +38,8 @@ def main(path):
     # storage capacitors
     for node in "AB":
         mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
-        wire_load(sheet, f"CW{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
+        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.8 unit, set by the trial ratios", length=4)
+        wire_load(sheet, f"CWIRE{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
         wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
 
     # half-step elements, two units in series
@@ -56,9 +57,9 @@ def main(path):
         mim(sheet, f"CR{k}", top, bottom, units, f"Cr_{2 ** k}: (alpha^{2 ** k} - 1) Cs")
         total = units + (1 / 3 if k == THIRD_INDEX else 0)
         if k == THIRD_INDEX:
-            mim(sheet, "CR4S1", top, "RM4A", 1, "third of a unit: three in series")
-            mim(sheet, "CR4S2", "RM4A", "RM4B", 1)
-            mim(sheet, "CR4S3", "RM4B", bottom, 1)
+            mim(sheet, "CR3S1", top, "RM3A", 1, "third of a unit: three in series")
+            mim(sheet, "CR3S2", "RM3A", "RM3B", 1)
+            mim(sheet, "CR3S3", "RM3B", bottom, 1)
         wire_load(sheet, f"CPB{k}", bottom, f"{total * BOTTOM_PLATE_FF:.2f}f", "bottom plate estimate")
         wire_load(sheet, f"CPT{k}", top, f"{total * TOP_PLATE_FF + 5:.2f}f", "top plate and wire estimate")
 
@@ -81,17 +82,20 @@ def main(path):
         mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 4, note="resets Cs + Cr_64 in 7 ns")
         tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
            "wide copy: Ron (Cs + Cr_64) settles trial 2")
-        tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 1, 1, "minimum copy, opens last")
-        mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 0.5, note="half-size dummy")
-        mos(sheet, "p", f"DCM{node}P", node, f"CM{node}", node, "VDDA", 0.5)
+        mos(sheet, "n", f"DCW{node}N", node, f"CW{node}_B", node, "VSSA", 5, note="half-size dummies")
+        mos(sheet, "p", f"DCW{node}P", node, f"CW{node}", node, "VDDA", 5)
+        tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 3, 3,
+           "last copy switch: drains the wide switch's charge in 6 ns")
+        mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.5, note="half-size dummies")
+        mos(sheet, "p", f"DCM{node}P", node, f"CM{node}", node, "VDDA", 1.5)
     mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
 
     # follower input selection
-    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.5, 0.5, "minimum: few fC on the holder")
-    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.5, 0.5)
-    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.5, 0.5)
-    wire_load(sheet, "CWFIN", "FIN", "10f")
-    wire_load(sheet, "CWF", "F", "100f", "wire-load estimate: follower output bus")
+    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42, "minimum: FIN shares its charge with the holder")
+    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.42, 0.42)
+    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.42, 0.42)
+    wire_load(sheet, "CWIREFIN", "FIN", "3f", "wire-load estimate: FIN kept short beside the follower")
+    wire_load(sheet, "CWIREF", "F", "100f", "wire-load estimate: follower output bus")
 
     sheet.write(path)
 

@@ -64,8 +64,8 @@ C {lab_pin.sym} 900 -30 0 1 {name=l11 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 900 0 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 T {tail switch, on while LATCH is high} 920 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 0 0 0 {name=MIP
-L=0.35
-W=6
+L=0.5
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,10 +79,10 @@ C {lab_pin.sym} 1240 30 0 1 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1200 0 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1240 -30 0 1 {name=l15 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1240 0 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-T {low-Vt input pair keeps its drive at ss cold} 1260 40 0 0 0.2 0.2 {}
+T {low-Vt input pair keeps its drive at ss cold, large area for offset} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MIN
-L=0.35
-W=6
+L=0.5
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1580 -30 0 1 {name=l19 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1580 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MCP
-L=0.15
+L=0.3
 W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1880 0 0 0 {name=l22 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1920 -30 0 1 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1920 0 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MCN
-L=0.15
+L=0.3
 W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +129,7 @@ C {lab_pin.sym} 180 260 0 0 {name=l26 sig_type=std_logic lab=on}
 C {lab_pin.sym} 220 230 0 1 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 220 260 0 1 {name=l28 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 540 260 0 0 {name=MLP
-L=0.15
+L=0.3
 W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,7 +145,7 @@ C {lab_pin.sym} 520 260 0 0 {name=l30 sig_type=std_logic lab=op}
 C {lab_pin.sym} 560 290 0 1 {name=l31 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 560 260 0 1 {name=l32 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 880 260 0 0 {name=MLN
-L=0.15
+L=0.3
 W=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,0 +1,93 @@
+"""Conversion results from a transient"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+UREF = 0.8
+ALPHA = 1.0182
+CODE_BITS = 8
+
+
+def ideal_n(level):
+    """Unrounded code of the log law for an input level in volts."""
+    if level <= 0:
+        raise ValueError(f"input level {level} V is not positive")
+    return 256 + math.log(level / UREF) / math.log(ALPHA)
+
+
+def ideal_code(level):
+    """Code of an ideal converter with the half-step offset, clamped to 0..255."""
+    return min(255, max(0, math.floor(ideal_n(level) + 0.5)))
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair per vector, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no simulation output")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable simulation output ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: expected {2 * len(names)} columns of data, found {data.shape[1]} "
+                         f"in {data.shape[0]} rows")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def edges(time, wave, threshold, rising):
+    """Times at which the wave crosses the threshold in one direction, interpolated."""
+    above = wave > threshold
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def conversions(time, waves, high):
+    """(sampled input, code) for each DONE pulse, pairing it with the last sampling edge before it."""
+    threshold = high / 2
+    samples = edges(time, waves["smp"], threshold, rising=False)
+    results = []
+    for done in edges(time, waves["done"], threshold, rising=True):
+        earlier = samples[samples < done]
+        if not len(earlier):
+            raise ValueError(f"DONE at {done * 1e9:.1f} ns has no sampling edge before it")
+        sampled = float(np.interp(earlier[-1], time, waves["vin"]))
+        settle = done + 2e-9
+        code = 0
+        for bit in range(CODE_BITS - 1, -1, -1):
+            code = 2 * code + int(np.interp(settle, time, waves[f"code{bit}"]) > threshold)
+        results.append((sampled, code))
+    return results
+
+
+def errors(results):
+    """Code error against the unrounded law for every result, in LSB."""
+    return [code - ideal_n(level) for level, code in results]
+
+
+def main(arguments):
+    path = arguments[1] if len(arguments) > 1 else "codes.txt"
+    expected = int(arguments[2]) if len(arguments) > 2 else None
+    high = float(arguments[3]) if len(arguments) > 3 else 1.8
+    names = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    time, waves = read_wrdata(path, names)
+    results = conversions(time, waves, high)
+    print(f"reading {path}: {len(results)} conversions")
+    if expected is not None and len(results) < expected:
+        raise SystemExit(f"only {len(results)} of {expected} conversions finished")
+    if not results:
+        raise SystemExit("no conversion finished")
+    for (level, code), error in zip(results, errors(results)):
+        print(f"level {level * 1e3:9.3f} mV  code {code:3d}  ideal {ideal_code(level):3d}  error {error:+.3f} LSB")
+    worst = max(abs(error) for error in errors(results))
+    print(f"conversions = {len(results)}")
+    print(f"err_abs_max_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Draw xschem/krelog_follower.sch"""
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from schematic import Schematic, mim, mos, wire_load  # noqa: E402
+
+SIZES = dict(pair_w=10, pair_l=0.5, degen_l=4, tail_units=3, fold_units=4, mirror_w=8, cascode_bias_w=1,
+             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=8, clamp_w=1, replica_w=0.67, clamp=1, comp_w=13, null_l=10, hold_w=15)
+
+
+def resistor(sheet, name, plus, minus, length, note=""):
+    sheet.device("sky130_fd_pr/res_high_po_0p69.sym", name, {"P": plus, "M": minus, "B": "VDDA"},
+                 f"W=0.69 L={length} model=res_high_po_0p69 spiceprefix=X mult=1", note)
+
+
+def tg(sheet, name, a, b, gate, gate_b, note=""):
+    mos(sheet, "n", f"{name}N", a, gate, b, "VSSA", 0.42, note=note)
+    mos(sheet, "p", f"{name}P", a, gate_b, b, "VDDA", 0.42)
+
+
+def main(path, sizes):
+    s = dict(SIZES, **sizes)
+    sheet = Schematic("krelog follower", columns=6)
+    sheet.ports(["FIN"], "in")
+    sheet.ports(["F"], "out")
+    sheet.ports(["AZ", "AZ_B", "PD", "VBP", "VBN"], "in")
+    sheet.ports(["VNEG", "VDDA", "VSSA"], "inout")
+
+    # power-down gating of the bias lines
+    mos(sheet, "n", "MD1", "VBPL", "PDB", "VBP", "VSSA", 0.42, note="passes VBP when running")
+    mos(sheet, "p", "MD9", "VBPL", "PD", "VBP", "VDDA", 0.42)
+    mos(sheet, "p", "MD2", "VBPL", "PDB", "VDDA", "VDDA", 0.42, note="parks the local VBP")
+    mos(sheet, "n", "MD3", "VBNL", "PDB", "VBN", "VSSA", 0.42, note="passes VBN when running")
+    mos(sheet, "p", "MD10", "VBNL", "PD", "VBN", "VDDA", 0.42)
+    mos(sheet, "n", "MD4", "VBNL", "PD", "VSSA", "VSSA", 0.42, note="parks the local VBN")
+    mos(sheet, "p", "MD5", "PDB", "PD", "VDDA", "VDDA", 0.42, 1)
+    mos(sheet, "n", "MD6", "PDB", "PD", "VSSA", "VSSA", 0.42)
+    mos(sheet, "p", "MD7", "A", "PDB", "VDDA", "VDDA", 0.42, note="turns the output device off")
+    mos(sheet, "n", "MD8", "NG", "PD", "VNEG", "VNEG", 0.42, note="turns the sink off")
+
+    # input pair and tail
+    mos(sheet, "n", "MB1", "VBPT", "VBNL", "VSSA", "VSSA", 2, 1, note="10 uA for the tail bias")
+    mos(sheet, "p", "MB2", "VBPT", "VBPT", "VDDA", "VDDA", 16, 1, note="four times the unit W/L for a low tail Vdsat")
+    mos(sheet, "p", "MD11", "VBPT", "PDB", "VDDA", "VDDA", 0.42, note="parks the tail bias")
+    mos(sheet, "p", "M1", "TAIL", "VBPT", "VDDA", "VDDA", 16, 1, s["tail_units"],
+        note=f"tail, {10 * s['tail_units']} uA, low Vdsat for the 0.8 V input")
+    mos(sheet, "pl", "M2", "FL", "INM", "SL", "TAIL", s["pair_w"], s["pair_l"], note="LVT, body on the tail")
+    mos(sheet, "pl", "M3", "FR", "FIN", "SR", "TAIL", s["pair_w"], s["pair_l"])
+    resistor(sheet, "R1", "TAIL", "SL", s["degen_l"], "degeneration raises I/gm for slew")
+    resistor(sheet, "R2", "TAIL", "SR", s["degen_l"])
+
+    # auxiliary nulling pair
+    mos(sheet, "p", "M4", "TAILA", "VBPT", "VDDA", "VDDA", 8, 1, note="auxiliary tail, 5 uA")
+    mos(sheet, "pl", "M5", "FL", "AZ1", "TAILA", "TAILA", 2, 0.5, note="auxiliary pair")
+    mos(sheet, "pl", "M6", "FR", "AZ2", "TAILA", "TAILA", 2, 0.5)
+    mim(sheet, "C1", "AZ1", "VSSA", 1, "offset storage", s["hold_w"], s["hold_w"])
+    mim(sheet, "C2", "AZ2", "VSSA", 1, "offset storage", s["hold_w"], s["hold_w"])
+
+    # folded cascode
+    mos(sheet, "p", "MB3", "VBNF", "VBPL", "VDDA", "VDDA", 4, 1, note="10 uA for the fold bias")
+    mos(sheet, "n", "MB4", "VBNF", "VBNF", "VSSA", "VSSA", 8, 1)
+    mos(sheet, "n", "MD12", "VBNF", "PD", "VSSA", "VSSA", 0.42, note="parks the fold bias")
+    fold = 10 * s["fold_units"]
+    mos(sheet, "n", "M7", "FL", "VBNF", "VSSA", "VSSA", 8, 1, s["fold_units"],
+        note=f"fold sink, {fold} uA, above the whole tail so the cascodes never starve")
+    mos(sheet, "n", "M8", "FR", "VBNF", "VSSA", "VSSA", 8, 1, s["fold_units"])
+    mos(sheet, "n", "M9", "ML", "VCN", "FL", "VSSA", 4, 0.5)
+    mos(sheet, "n", "M10", "A", "VCN", "FR", "VSSA", 4, 0.5)
+    mos(sheet, "p", "M11", "ML", "ML", "VDDA", "VDDA", s["mirror_w"], 1)
+    mos(sheet, "p", "M12", "A", "ML", "VDDA", "VDDA", s["mirror_w"], 1)
+    mos(sheet, "p", "M13", "VCN", "VBPL", "VDDA", "VDDA", 2, 1, note="cascode bias, 5 uA")
+    mos(sheet, "n", "M14", "VCN", "VCN", "VSSA", "VSSA", s["cascode_bias_w"], s["cascode_bias_l"],
+        note="weak diode, keeps the fold sinks saturated")
+
+    # output stage
+    mos(sheet, "p", "M15", "F", "A", "VDDA", "VDDA", s["out_w"], s["out_l"], note="output source")
+    mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"], note="output sink, p-well on VNEG")
+    mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA")
+    mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1, note="p-well on VNEG")
+    if s["clamp"]:
+        # clamp on the output gate
+        mos(sheet, "p", "M19", "VCL", "VBPL", "VDDA", "VDDA", 4, 1, note="10 uA for the clamp level")
+        mos(sheet, "n", "M20", "VCL", "VCL", "RR", "VSSA", s["clamp_w"], 0.15)
+        mos(sheet, "p", "M21", "RR", "RR", "VDDA", "VDDA", s["replica_w"], s["out_l"],
+            note="replica of M15 at 1/120 of its width")
+        mos(sheet, "n", "M22", "RR", "VBNL", "VSSA", "VSSA", 2, 1, 2, note="20 uA")
+        mos(sheet, "n", "M23", "VDDA", "VCL", "A", "VSSA", s["clamp_w"], 0.15,
+            note="holds A near the level of 120 times the replica current, so a forced output recovers fast")
+    mim(sheet, "C3", "CZ", "F", 1, "Miller compensation", s["comp_w"], s["comp_w"])
+    resistor(sheet, "R3", "A", "CZ", s["null_l"], "nulling resistor")
+    wire_load(sheet, "C4", "F", "40f", "wire-load estimate, with the bottom plate of C3")
+    wire_load(sheet, "C5", "A", "10f")
+
+    # auto-zero switches
+    tg(sheet, "S1", "F", "INM", "AZ_B", "AZ", "feedback when following")
+    tg(sheet, "S2", "FIN", "INM", "AZ", "AZ_B", "both inputs on FIN in auto-zero")
+    tg(sheet, "S3", "F", "AZ1", "AZ", "AZ_B", "samples the output in auto-zero")
+    tg(sheet, "S4", "FIN", "AZ2", "AZ", "AZ_B", "samples the input in auto-zero")
+
+    sheet.write(path)
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parents[1] / "xschem/krelog_follower.sch"
+    main(target, json.loads(sys.argv[2]) if len(sys.argv) > 2 else {})
