@@ -10,9 +10,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 LOGIC_RTL := rtl/krelog_seq.sv rtl/krelog_phases.sv rtl/krelog_logic.sv
 
-.PHONY: all netlists logic clean
+GENERATED := krelog_cell krelog_drivers krelog_follower krelog_negrail krelog_preamp krelog_sampler
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists logic
+.PHONY: all netlists logic schematics-check test convert clean
+
+all: netlists logic seq-synth
 
 logic: build/logic/krelog_logic_cosim.vvp
 
@@ -36,6 +39,27 @@ build/logic/krelog_logic_cosim.vvp: $(LOGIC_RTL) rtl/krelog_logic_cosim.sv
 	@mkdir -p $(@D)/src
 	for file in $^; do sed -E 's|^`timescale .*|`timescale 1ns/100ps|' $$file > $(@D)/src/$$(basename $$file); done
 	iverilog -g2012 -s krelog_logic_cosim -o $@ $(addprefix $(@D)/src/,$(notdir $^))
+
+# check that drawn schematics match their scripts
+schematics-check:
+	@mkdir -p build/sch
+	@for cell in $(GENERATED); do \
+	    python3 tools/draw_$$cell.py build/sch/$$cell.sch || exit 1; \
+	    cmp -s build/sch/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from tools/draw_$$cell.py" >&2; exit 1; }; \
+	    echo "schematic $$cell matches its script"; \
+	done
+
+# unit tests, then every signoff configuration whole
+test: all schematics-check
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# convert sixteen levels at the typical corner and print the codes
+convert: all
+	signoff sim signoff/krelog.toml conv16 --corner tt
 
 clean:
 	rm -rf build

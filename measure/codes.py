@@ -1,7 +1,8 @@
 """Conversion results from a transient"""
 
+import argparse
 import math
-import sys
+import os
 from pathlib import Path
 
 import numpy as np
@@ -70,18 +71,20 @@ def errors(results):
     return [code - ideal_n(level) for level, code in results]
 
 
-def main(arguments):
-    path = arguments[1] if len(arguments) > 1 else "codes.txt"
-    expected = int(arguments[2]) if len(arguments) > 2 else None
-    high = float(arguments[3]) if len(arguments) > 3 else 1.8
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="codes and code errors of a conversion run")
+    parser.add_argument("path", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt")
+    parser.add_argument("--expect", type=int, default=0, help="conversions the run must finish")
+    parser.add_argument("--high", type=float, default=float(os.environ.get("SIGNOFF_VDIG", 1.8)),
+                        help="logic high level in volts")
+    options = parser.parse_args(arguments)
+
     names = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
-    time, waves = read_wrdata(path, names)
-    results = conversions(time, waves, high)
-    print(f"reading {path}: {len(results)} conversions")
-    if expected is not None and len(results) < expected:
-        raise SystemExit(f"only {len(results)} of {expected} conversions finished")
-    if not results:
-        raise SystemExit("no conversion finished")
+    time, waves = read_wrdata(options.path, names)
+    results = conversions(time, waves, options.high)
+    print(f"reading {options.path}: {len(results)} conversions")
+    if len(results) < max(options.expect, 1):
+        raise SystemExit(f"only {len(results)} of {max(options.expect, 1)} conversions finished")
     for (level, code), error in zip(results, errors(results)):
         print(f"level {level * 1e3:9.3f} mV  code {code:3d}  ideal {ideal_code(level):3d}  error {error:+.3f} LSB")
     worst = max(abs(error) for error in errors(results))
@@ -90,4 +93,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main()

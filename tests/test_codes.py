@@ -67,7 +67,7 @@ def test_worst_error_in_both_orders(tmp_path, capsys):
     for order in ([low + 2, high], [low, high - 2]):
         path = tmp_path / f"run{order[0]}.txt"
         write_run(path, levels, order)
-        codes.main(["codes", str(path), "2", str(HIGH)])
+        codes.main([str(path), "--expect", "2", "--high", str(HIGH)])
         worst = float(capsys.readouterr().out.split("err_abs_max_lsb = ")[1])
         assert worst == pytest.approx(max(abs(c - codes.ideal_n(v)) for v, c in zip(levels, order)), abs=1e-3)
         assert worst > 1.4
@@ -88,7 +88,7 @@ def test_missing_conversions_fail(tmp_path):
     path = tmp_path / "run.txt"
     write_run(path, [0.5], [230])
     with pytest.raises(SystemExit):
-        codes.main(["codes", str(path), "16", str(HIGH)])
+        codes.main([str(path), "--expect", "16", "--high", str(HIGH)])
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

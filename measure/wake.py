@@ -1,0 +1,97 @@
+"""Wake-up time and first codes after power-down releases"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+from codes import CODE_BITS, edges, ideal_code, read_wrdata  # noqa: E402
+
+# A wake-up whose first code is wrong gets this time, far above any limit
+FAILED_US = 1000.0
+
+# Later conversion is read this long after DONE rises, as in codes.py
+SETTLE = 2e-9
+
+
+def code_at(time, waves, instant, threshold):
+    code = 0
+    for bit in range(CODE_BITS - 1, -1, -1):
+        code = 2 * code + int(np.interp(instant + SETTLE, time, waves[f"code{bit}"]) > threshold)
+    return code
+
+
+def wakeups(time, waves, high):
+    """For each PD release: (release, first DONE, sampled level, first code, later code)."""
+    threshold = high / 2
+    releases = edges(time, waves["pd"], threshold, rising=False)
+    raises = edges(time, waves["pd"], threshold, rising=True)
+    dones = edges(time, waves["done"], threshold, rising=True)
+    samples = edges(time, waves["smp"], threshold, rising=False)
+    results = []
+    for release in releases:
+        later_raises = raises[raises > release]
+        end = later_raises[0] if len(later_raises) else time[-1]
+        inside = dones[(dones > release) & (dones < end)]
+        if len(inside) < 2:
+            raise ValueError(f"PD release at {release * 1e9:.1f} ns: {len(inside)} conversions finished "
+                             "before the next park, two are needed")
+        levels = []
+        for done in inside[:2]:
+            earlier = samples[(samples > release) & (samples < done)]
+            if not len(earlier):
+                raise ValueError(f"DONE at {done * 1e9:.1f} ns has no sampling edge after the release")
+            levels.append(float(np.interp(earlier[-1], time, waves["vin"])))
+        if abs(levels[1] - levels[0]) > 0.01 * abs(levels[0]):
+            raise ValueError(f"PD release at {release * 1e9:.1f} ns: the input moved from {levels[0]} V "
+                             f"to {levels[1]} V between the first and the later conversion")
+        results.append((release, inside[0], levels[0], code_at(time, waves, inside[0], threshold),
+                        code_at(time, waves, inside[1], threshold)))
+    return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="wake-up time and first codes of a wake run")
+    parser.add_argument("path", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.txt")
+    parser.add_argument("--expect", type=int, default=2, help="power-down releases the run must hold")
+    parser.add_argument("--high", type=float, default=float(os.environ.get("SIGNOFF_VDIG", 1.8)),
+                        help="logic high level in volts")
+    options = parser.parse_args(arguments)
+
+    # Read the run
+    names = ["vin", "pd", "smp", "done"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    time, waves = read_wrdata(options.path, names)
+    print(f"reading {options.path}")
+    try:
+        results = wakeups(time, waves, options.high)
+    except ValueError as error:
+        raise SystemExit(f"wake: {error}")
+    if len(results) != options.expect:
+        raise SystemExit(f"wake: {len(results)} power-down releases found, {options.expect} expected")
+
+    # Report each wake-up
+    worst, wrong = 0.0, []
+    for index, (release, done, level, first, later) in enumerate(results, 1):
+        delay_us = (done - release) * 1e6
+        print(f"wake-up {index}: PD released at {release * 1e9:.1f} ns, level {level * 1e3:.3f} mV, "
+              f"first DONE after {delay_us:.3f} us, first code {first}, later code {later}, "
+              f"ideal {ideal_code(level)}")
+        print(f"first_code_{index} = {first}")
+        print(f"later_code_{index} = {later}")
+        worst = max(worst, delay_us)
+        if first != later:
+            wrong.append(index)
+
+    # Worst time, or a failing one when a first code is wrong
+    if wrong:
+        print(f"first code differs from the later code in wake-up {', '.join(map(str, wrong))}, "
+              f"so the figure is set to {FAILED_US:.0f} us")
+        worst = FAILED_US
+    print(f"first_valid_us = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()
