@@ -2,7 +2,6 @@ krelog conv16: sixteen levels from 200 mV to 0.8 V through the whole converter
 
 .include spice/krelog_analog.spice
 .include spice/krelog_logic_cosim.inc
-.param tstop=20.50u
 .options klu method=gear rshunt=1e12
 
 * supplies
@@ -29,12 +28,12 @@ Rstart start_src start 1k
 
 * converter
 Xlogic vddd 0 clk rst_n pd start dp dn q k1 k2 n2 n5 n6 n7 n8 n9 n13 g3 g5 g7 g8 code7 code6 code5 code4 code3
-+ code2 code1 code0 done ready go e_load e_hv e_hs e_ra e_rb e_rf e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7
-+ e_tb6 e_tb5 e_tb4 e_tb3 e_tb2 e_tb1 e_tb0 e_ta6 e_ta5 e_ta4 e_ta3 e_ta2 e_ta1 e_ta0 e_bf7 e_bf6 e_bf5 e_bf4
-+ e_bf3 e_bf2 e_bf1 e_bf0 e_bs7 e_bs6 e_bs5 e_bs4 e_bs3 e_bs2 e_bs1 e_bs0 e_samp e_bot e_az e_os e_latch
-+ e_pumpp e_pumpn
++ code2 code1 code0 done ready kgo ngo go e_load e_hv e_hs e_ra e_rb e_rf e_cwa e_cwb e_cma e_cmb e_fa e_fb
++ e_fv e_tb7 e_tb6 e_tb5 e_tb4 e_tb3 e_tb2 e_tb1 e_tb0 e_ta6 e_ta5 e_ta4 e_ta3 e_ta2 e_ta1 e_ta0 e_bf7 e_bf6
++ e_bf5 e_bf4 e_bf3 e_bf2 e_bf1 e_bf0 e_bs7 e_bs6 e_bs5 e_bs4 e_bs3 e_bs2 e_bs1 e_bs0 e_samp e_bot e_az e_os
++ e_latch e_pumpp e_pumpn
 + krelog_logic_cosim vdig={vdig}
-Xadc vin vref clk pd go e_load e_hv e_hs e_ra e_rb e_rf e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7 e_tb6
+Xadc vin vref kgo ngo pd go e_load e_hv e_hs e_ra e_rb e_rf e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7 e_tb6
 + e_tb5 e_tb4 e_tb3 e_tb2 e_tb1 e_tb0 e_ta6 e_ta5 e_ta4 e_ta3 e_ta2 e_ta1 e_ta0 e_bf7 e_bf6 e_bf5 e_bf4 e_bf3
 + e_bf2 e_bf1 e_bf0 e_bs7 e_bs6 e_bs5 e_bs4 e_bs3 e_bs2 e_bs1 e_bs0 e_samp e_bot e_az e_os e_latch e_pumpp
 + e_pumpn k1 k2 n2 n5 n6 n7 n8 n9 n13 g3 g5 g7 g8 dp dn q vdda 0 vddd 0 krelog_analog
@@ -43,7 +42,7 @@ Xadc vin vref clk pd go e_load e_hv e_hs e_ra e_rb e_rf e_cwa e_cwb e_cma e_cmb 
 set num_threads=1
 
 save vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0
-tran 1n 20.5u
+tran 2n 20.5u
 wrdata codes.txt vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0
 rusage traniter trantime tranpoints
 .endc

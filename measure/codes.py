@@ -10,6 +10,7 @@ import numpy as np
 UREF = 0.8
 ALPHA = 1.0182
 CODE_BITS = 8
+LOWEST = 0.008
 
 
 def ideal_n(level):
@@ -85,11 +86,21 @@ def main(arguments=None):
     print(f"reading {options.path}: {len(results)} conversions")
     if len(results) < max(options.expect, 1):
         raise SystemExit(f"only {len(results)} of {max(options.expect, 1)} conversions finished")
-    for (level, code), error in zip(results, errors(results)):
+    inside = [(level, code) for level, code in results if LOWEST * 0.999 <= level <= UREF * 1.001]
+    for (level, code), error in zip(inside, errors(inside)):
         print(f"level {level * 1e3:9.3f} mV  code {code:3d}  ideal {ideal_code(level):3d}  error {error:+.3f} LSB")
-    worst = max(abs(error) for error in errors(results))
+    above = [code for level, code in results if level > UREF * 1.001]
+    below = [code for level, code in results if level < LOWEST * 0.999]
+    for name, codes in (("above", above), ("below", below)):
+        for code in codes:
+            print(f"level {name} the range  code {code:3d}")
     print(f"conversions = {len(results)}")
-    print(f"err_abs_max_lsb = {worst:.4f}")
+    if above:
+        print(f"code_above_range = {min(above)}")
+    if below:
+        print(f"code_below_range = {max(below)}")
+    if inside:
+        print(f"err_abs_max_lsb = {max(abs(error) for error in errors(inside)):.4f}")
 
 
 if __name__ == "__main__":

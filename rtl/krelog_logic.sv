@@ -14,6 +14,8 @@ module krelog_logic (
     output logic [7:0] CODE,
     output logic       DONE,
     output logic       READY,
+    output logic       KGO,
+    output logic       NGO,
     output logic       GO,
     output logic [50:0] EN
 );
@@ -39,7 +41,7 @@ module krelog_logic (
         .SMP(smp), .LOAD(load), .AZ(az), .OS(os), .FINV(finv), .FINA(fina), .FINB(finb),
         .COPYA(copya), .COPYB(copyb), .RSTA(rsta), .RSTB(rstb), .RSTFH(rstfh), .RSTFL(rstfl),
         .BF(bf), .ATA(ata), .ATB(atb), .LEN(len),
-        .GO(GO),
+        .KGO(KGO), .NGO(NGO), .GO(GO),
         .EN_LOAD(EN[50]), .EN_HV(EN[49]), .EN_HS(EN[48]), .EN_RA(EN[47]), .EN_RB(EN[46]), .EN_RF(EN[45]),
         .EN_CWA(EN[44]), .EN_CWB(EN[43]), .EN_CMA(EN[42]), .EN_CMB(EN[41]),
         .EN_FA(EN[40]), .EN_FB(EN[39]), .EN_FV(EN[38]),

@@ -37,7 +37,9 @@ module krelog_phases (
     input  logic [6:0] ATA,
     input  logic [7:0] ATB,
     input  logic       LEN,
-    // switch enables, high = closed
+    // starts of the delay lines and switch enables, high = closed
+    output logic       KGO,
+    output logic       NGO,
     output logic       GO,
     output logic       EN_LOAD,
     output logic       EN_HV,
@@ -98,6 +100,13 @@ module krelog_phases (
             fin_low      <= {FINV, FINA, FINB};
         end
     end
+
+    // Delay line starts
+    // The lines run only in the cycles that use them, because every tap edge costs
+    // simulation time: K around the load edges of cycles 0 to 2, N in the low halves
+    // of the sampling cycle and the trials.
+    assign KGO = CLK & FINV;
+    assign NGO = ~CLK & (RSTFL | (smp_before & ~SMP));
 
     // Copy start
     // GO rises with the copy of every trial, at the edge for trial 1 and at the

@@ -1,12 +1,12 @@
 * krelog analog top
 
-.subckt krelog_analog VIN VREF CLK PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV
-+ E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5
-+ E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS E_LATCH
-+ E_PUMPP E_PUMPN K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 DP DN Q VDDA VSSA VDDD VSSD
+.subckt krelog_analog VIN VREF KGO NGO PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB
++ E_FV E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6
++ E_BF5 E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS
++ E_LATCH E_PUMPP E_PUMPN K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 DP DN Q VDDA VSSA VDDD VSSD
 
 * switch drivers and delay taps on the digital supply
-Xdrivers CLK PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5
+Xdrivers KGO NGO PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5
 + E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5 E_BF4 E_BF3 E_BF2
 + E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS E_LATCH E_PUMPP E_PUMPN LA
 + LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV HV_B HS BV7 BV7_B

@@ -103,3 +103,19 @@ def test_missing_and_garbled_files_fail(tmp_path):
     np.savetxt(short, np.zeros((5, 4)))
     with pytest.raises(ValueError):
         codes.read_wrdata(short, NAMES)
+
+
+def test_levels_outside_the_range(tmp_path, capsys):
+    print("checking codes above 0.8 V and below 8 mV")
+    path = tmp_path / "run.txt"
+    write_run(path, [0.5, 0.9, 0.005], [230, 255, 0])
+    codes.main([str(path), "--expect", "3", "--high", str(HIGH)])
+    out = capsys.readouterr().out
+    assert "code_above_range = 255" in out
+    assert "code_below_range = 0" in out
+    assert float(out.split("err_abs_max_lsb = ")[1]) == pytest.approx(abs(230 - codes.ideal_n(0.5)), abs=1e-3)
+    write_run(path, [0.9, 0.005], [254, 3])
+    codes.main([str(path), "--expect", "2", "--high", str(HIGH)])
+    out = capsys.readouterr().out
+    assert "code_above_range = 254" in out
+    assert "code_below_range = 3" in out

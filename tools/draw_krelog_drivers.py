@@ -46,7 +46,7 @@ def main(path):
     sheet = Schematic("krelog switch drivers", columns=8)
 
     # ports
-    sheet.ports(["CLK", "PD", "GO"] + ENABLES, "in")
+    sheet.ports(["KGO", "NGO", "PD", "GO"] + ENABLES, "in")
     outputs = ["LA", "LA_B", "LB", "LB_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
                "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS",
                "BV7", "BV7_B"]
@@ -57,11 +57,10 @@ def main(path):
     sheet.ports(outputs + TAPS, "out")
     sheet.ports(["VDDD", "VSSD"], "inout")
 
-    # delay taps after the rising edge, the falling edge and the copy start
-    stdcell(sheet, "inv_1", "ICLKB", {"A": "CLK", "Y": "CLKB"})
-    tap(sheet, "TK1", "CLK", "K1", 1)
+    # delay taps after the load edges, the falling edges and the copy start
+    tap(sheet, "TK1", "KGO", "K1", 1)
     tap(sheet, "TK2", "K1", "K2", 1)
-    tap(sheet, "TN2", "CLKB", "N2", 2)
+    tap(sheet, "TN2", "NGO", "N2", 2)
     tap(sheet, "TN5", "N2", "N5", 3)
     tap(sheet, "TN6", "N5", "N6", 1)
     tap(sheet, "TN7", "N6", "N7", 1)
