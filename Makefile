@@ -19,7 +19,7 @@ all: netlists logic seq-synth
 
 logic: build/logic/krelog_logic_cosim.vvp
 
-include seq.mk
+include seq.mk model.mk bench.mk
 
 netlists: $(NETLISTS)
 

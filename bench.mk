@@ -2,11 +2,11 @@
 
 BENCH_BUILD := build/bench
 BENCH_RTL   := rtl/krelog_seq.sv rtl/krelog_phases.sv rtl/krelog_logic.sv
-BENCH_PORTS := CLK RST_N PD START DP DN Q TAPS CODE DONE READY GO EN
+BENCH_PORTS := CLK RST_N PD START DP DN Q TAPS CODE DONE READY KGO NGO GO EN
 BENCH_LIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCH_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: logic-synth running-logic
+.PHONY: logic-synth
 
 # Gate-level sequencer and phase decoder
 logic-synth: $(BENCH_BUILD)/krelog_logic_gl.spice
@@ -35,7 +35,3 @@ $(BENCH_BUILD)/krelog_logic_gl.spice: $(BENCH_BUILD)/krelog_logic_gl.json measur
 	    --order "$(BENCH_PORTS)"
 	sed -E 's/\bVDD\b/VPWR/g; s/\bVSS\b/VGND/g' $@.tmp > $@
 	@rm -f $@.tmp
-
-# Logic current of the running bench, replayed on gate level after its converter run
-running-logic: $(BENCH_BUILD)/krelog_logic_gl.spice
-	python3 measure/running.py --netlist $(BENCH_BUILD)/krelog_logic_gl.spice

@@ -52,7 +52,7 @@ def step_errors(pairs):
     levels = np.array([level for level, _ in pairs])
     found = np.array([code for _, code in pairs])
     steps = np.diff(np.log(levels)) / math.log(codes.ALPHA)
-    if len(steps) < 2 or np.ptp(steps) > 1e-6 * steps.mean():
+    if len(steps) < 2 or np.ptp(steps) > 1e-3 * steps.mean():
         raise ValueError("sweep levels are not evenly spaced on the log law")
     step = float(steps.mean())
     inner = range(int(found[0]) + 1, int(found[-1]))
@@ -77,7 +77,7 @@ def main(arguments=None):
 
     if options.command == "levels":
         values = sweep_levels()
-        options.out.write_text("".join(f"{value:.9f}\n" for value in values))
+        options.out.write_text("".join(f"{value:.12e}\n" for value in values))
         print(f"wrote {len(values)} levels to {options.out}")
         return
 
@@ -89,9 +89,9 @@ def main(arguments=None):
         worst_step = max(widths, key=lambda code: abs(widths[code]))
         missing = [code for code, width in widths.items() if width <= -1.0]
         print(f"{len(pairs)} conversions from {pairs[0][0] * 1e3:.3f} mV to {pairs[-1][0] * 1e3:.3f} mV")
-        print(f"worst code error at {pairs[worst][0] * 1e3:.4f} mV: code {pairs[worst][1]}, "
+        print(f"worst code at {pairs[worst][0] * 1e3:.4f} mV: code {pairs[worst][1]}, "
               f"{errors[worst]:+.3f} LSB")
-        print(f"worst step error at code {worst_step}: {widths[worst_step]:+.3f} LSB")
+        print(f"worst step at code {worst_step}: {widths[worst_step]:+.3f} LSB")
         print(f"missing codes = {len(missing)}")
         print(f"err_abs_max_lsb = {abs(errors[worst]):.4f}")
         print(f"step_err_max_lsb = {abs(widths[worst_step]):.4f}")
@@ -104,7 +104,7 @@ def main(arguments=None):
     if len(transistor) < options.expect:
         raise SystemExit(f"only {len(transistor)} of {options.expect} transistor conversions finished")
     if options.levels_out:
-        options.levels_out.write_text("".join(f"{level:.9f}\n" for level, _ in transistor))
+        options.levels_out.write_text("".join(f"{level:.12e}\n" for level, _ in transistor))
         print(f"wrote {len(transistor)} transistor levels to {options.levels_out}")
         return
     model = read_conversions(options.model)

@@ -13,6 +13,7 @@ CS = 53.75
 HALF_UNIT = 0.5
 RATIO = [1.0, 2.0, 4.0, 25.0 / 3.0, 18.0, 42.0, 117.0, 488.0]
 BITS = 8
+FOLLOWER_POINTS_MAX = 16
 
 # Trials whose holders span less than this factor get an offset only
 GAIN_FIT_SPAN = 2.0
@@ -72,6 +73,8 @@ def follower_table(path):
     levels, outputs = points[order, 0], points[order, 1]
     if np.any(np.diff(levels) <= 0):
         raise ValueError(f"{path}: follower levels repeat")
+    if len(levels) > FOLLOWER_POINTS_MAX:
+        raise ValueError(f"{path}: {len(levels)} follower points, the model holds {FOLLOWER_POINTS_MAX}")
     return levels, outputs - levels
 
 
@@ -113,12 +116,12 @@ def edges(time, wave, threshold, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def trials(time, waves, high):
+def trials(time, waves, high, bits=range(BITS - 1, -1, -1)):
     """Every trial of a converter run as a dict of its node values."""
     threshold = high / 2
     clock = edges(time, waves["clk"], threshold, rising=True)
     found = []
-    for bit in range(BITS - 1, -1, -1):
+    for bit in bits:
         starts = edges(time, waves[f"e_bf{bit}"], threshold, rising=True)
         for share in edges(time, waves[f"e_bf{bit}"], threshold, rising=False):
             before = starts[starts < share]
@@ -191,26 +194,42 @@ def svh(parameters, gains, offsets, levels, errors):
     return "\n".join(lines) + "\n"
 
 
+def input_offset(levels, errors, pedestal_offset, pedestal_gain, decision, level=0.008):
+    """Input-referred offset at a level in volts: the input shift that moves every decision."""
+    sampled = pedestal_offset + pedestal_gain * level
+    return sampled + decision - float(np.interp(level, levels, errors))
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="model parameters of a corner")
-    parser.add_argument("--follower", required=True, help="log of benches/model/follower.sp")
-    parser.add_argument("--sampler", required=True, help="log of benches/model/sampler.sp")
-    parser.add_argument("--comparator", required=True, help="log of benches/comparator.sp")
-    parser.add_argument("--trials", required=True, help="wrdata of the converter's trial run")
-    parser.add_argument("--probes", required=True, help="names of the trial run's columns")
-    parser.add_argument("--high", type=float, required=True, help="logic high level in volts")
-    parser.add_argument("--out", required=True, type=Path, help="include file for tb_model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    corner = commands.add_parser("corner", help="every parameter of the model")
+    offset = commands.add_parser("offset", help="input-referred offset at 8 mV from the blocks")
+    for command in (corner, offset):
+        command.add_argument("--follower", required=True, help="log of benches/model/follower.sp")
+        command.add_argument("--sampler", required=True, help="log of benches/model/sampler.sp")
+        command.add_argument("--comparator", required=True, help="log of benches/comparator.sp")
+    corner.add_argument("--trials", required=True, help="wrdata of the converter's trial run")
+    corner.add_argument("--probes", required=True, help="names of the trial run's columns")
+    corner.add_argument("--high", type=float, required=True, help="logic high level in volts")
+    corner.add_argument("--out", required=True, type=Path, help="include file for tb_model")
     options = parser.parse_args(arguments)
 
     # Blocks
     levels, errors = follower_table(options.follower)
     for level, error in zip(levels, errors):
-        print(f"follower at {level * 1e3:8.3f} mV: error {error * 1e6:+9.1f} uV "
+        print(f"follower at {level * 1e3:8.3f} mV: off by {error * 1e6:+9.1f} uV "
               f"({error / lsb_volts(level):+.3f} LSB)")
     pedestal_offset, pedestal_gain = pedestal(options.sampler)
-    print(f"sampler: pedestal {pedestal_offset * 1e6:+.2f} uV and gain error {pedestal_gain * 1e6:+.1f} ppm")
+    print(f"sampler: pedestal {pedestal_offset * 1e6:+.2f} uV and gain {pedestal_gain * 1e6:+.1f} ppm")
     decision = read_figure(options.comparator, "offset_uv") * 1e-6
     print(f"comparator: offset {decision * 1e6:+.2f} uV")
+    shift = input_offset(levels, errors, pedestal_offset, pedestal_gain, decision)
+    if options.command == "offset":
+        print(f"input-referred offset at 8 mV: {shift * 1e6:+.2f} uV")
+        print(f"signed_lsb_at_8mv = {shift / lsb_volts(0.008):.4f}")
+        print(f"lsb_at_8mv = {abs(shift) / lsb_volts(0.008):.4f}")
+        return
 
     # Converter
     names = Path(options.probes).read_text().split()
@@ -218,7 +237,7 @@ def main(arguments=None):
     loads = reference_load(time, waves, options.high)
     load_error = float(np.mean(loads[:, 0])) - UREF
     half_step = float(np.mean(loads[:, 1])) - (UREF + load_error) * CS / (CS + HALF_UNIT)
-    print(f"reference: load error {load_error * 1e6:+.1f} uV, half step error {half_step * 1e6:+.1f} uV "
+    print(f"reference: load off by {load_error * 1e6:+.1f} uV, half step off by {half_step * 1e6:+.1f} uV "
           f"over {len(loads)} conversions")
 
     found = trials(time, waves, options.high)
@@ -234,7 +253,7 @@ def main(arguments=None):
         gains[bit], offsets[bit], residual = fit_trial(holders, candidates, bit, levels, errors)
         worst_residual = max(worst_residual, residual)
         print(f"trial {BITS - bit} (Cr_{bit}): {len(mine)} shares, holders {holders.min() * 1e3:.2f} to "
-              f"{holders.max() * 1e3:.2f} mV, gain error {gains[bit] * 1e6:+.0f} ppm, offset "
+              f"{holders.max() * 1e3:.2f} mV, gain {gains[bit] * 1e6:+.0f} ppm, offset "
               f"{offsets[bit] * 1e6:+.1f} uV, residual {residual:.3f} LSB")
 
     # In-situ follower against the block table

@@ -13,7 +13,7 @@ from codes import CODE_BITS, edges, ideal_code, read_wrdata  # noqa: E402
 # A wake-up whose first code is wrong gets this time, far above any limit
 FAILED_US = 1000.0
 
-# Later conversion is read this long after DONE rises, as in codes.py
+# Codes are read this long after DONE rises, as in codes.py
 SETTLE = 2e-9
 
 
@@ -25,7 +25,7 @@ def code_at(time, waves, instant, threshold):
 
 
 def wakeups(time, waves, high):
-    """For each PD release: (release, first DONE, sampled level, first code, later code)."""
+    """For each PD release: (release, first DONE, sampled level, codes of every conversion before the next park)."""
     threshold = high / 2
     releases = edges(time, waves["pd"], threshold, rising=False)
     raises = edges(time, waves["pd"], threshold, rising=True)
@@ -40,16 +40,16 @@ def wakeups(time, waves, high):
             raise ValueError(f"PD release at {release * 1e9:.1f} ns: {len(inside)} conversions finished "
                              "before the next park, two are needed")
         levels = []
-        for done in inside[:2]:
+        for done in (inside[0], inside[-1]):
             earlier = samples[(samples > release) & (samples < done)]
             if not len(earlier):
                 raise ValueError(f"DONE at {done * 1e9:.1f} ns has no sampling edge after the release")
             levels.append(float(np.interp(earlier[-1], time, waves["vin"])))
         if abs(levels[1] - levels[0]) > 0.01 * abs(levels[0]):
             raise ValueError(f"PD release at {release * 1e9:.1f} ns: the input moved from {levels[0]} V "
-                             f"to {levels[1]} V between the first and the later conversion")
-        results.append((release, inside[0], levels[0], code_at(time, waves, inside[0], threshold),
-                        code_at(time, waves, inside[1], threshold)))
+                             f"to {levels[1]} V between the first and the last conversion")
+        codes = [code_at(time, waves, done, threshold) for done in inside]
+        results.append((release, inside[0], levels[0], codes))
     return results
 
 
@@ -73,21 +73,28 @@ def main(arguments=None):
         raise SystemExit(f"wake: {len(results)} power-down releases found, {options.expect} expected")
 
     # Report each wake-up
+    # The later conversions are the reference, so they must agree among
+    # themselves before the first code can be judged against them.
     worst, wrong = 0.0, []
-    for index, (release, done, level, first, later) in enumerate(results, 1):
+    for index, (release, done, level, codes) in enumerate(results, 1):
         delay_us = (done - release) * 1e6
+        first, later = codes[0], codes[-1]
         print(f"wake-up {index}: PD released at {release * 1e9:.1f} ns, level {level * 1e3:.3f} mV, "
-              f"first DONE after {delay_us:.3f} us, first code {first}, later code {later}, "
+              f"first DONE after {delay_us:.3f} us, codes {' '.join(map(str, codes))}, "
               f"ideal {ideal_code(level)}")
         print(f"first_code_{index} = {first}")
         print(f"later_code_{index} = {later}")
         worst = max(worst, delay_us)
-        if first != later:
+        if len(set(codes[1:])) > 1:
+            print(f"wake-up {index}: the later codes disagree, so the first code cannot be judged")
+            wrong.append(index)
+        elif first != later:
+            print(f"wake-up {index}: the first code differs from the later code")
             wrong.append(index)
 
     # Worst time, or a failing one when a first code is wrong
     if wrong:
-        print(f"first code differs from the later code in wake-up {', '.join(map(str, wrong))}, "
+        print(f"no valid first code in wake-up {', '.join(map(str, wrong))}, "
               f"so the figure is set to {FAILED_US:.0f} us")
         worst = FAILED_US
     print(f"first_valid_us = {worst:.4f}")

@@ -80,7 +80,7 @@ module tb_model;
             convert(level, code);
             if (code < 0)
                 missing++;
-            $display("conversion %.9f %0d", level, code);
+            $display("conversion %.12e %0d", level, code);
             count++;
         end
         $fclose(file);

@@ -70,6 +70,26 @@ def test_wrong_first_code_fails(tmp_path, capsys):
         assert figures(capsys)["first_valid_us"] == wake.FAILED_US
 
 
+def test_first_code_against_later(tmp_path, capsys):
+    print("checking the first code against every later conversion before the park")
+    path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, [1, 1, 1]),
+                                              (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
+    wake.main([str(path)])
+    assert figures(capsys)["first_valid_us"] == pytest.approx(1.75, abs=0.003)
+    for codes in ([0, 3, 0], [0, 0, 3]):
+        path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes),
+                                                  (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
+        wake.main([str(path)])
+        assert figures(capsys)["first_valid_us"] == wake.FAILED_US
+    path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, [15, 29, 29]),
+                                              (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
+    wake.main([str(path)])
+    printed = figures(capsys)
+    assert printed["first_valid_us"] == wake.FAILED_US
+    assert printed["first_code_1"] == 15
+    assert printed["later_code_1"] == 29
+
+
 def test_time_counts_from_release(tmp_path, capsys):
     print("checking that the time runs from PD falling, not rising")
     path = write_run(tmp_path / "wake.txt", [(8e-3, 100e-9, 600e-9, 1.5e-6, [1]),

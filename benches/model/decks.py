@@ -13,7 +13,8 @@ LEVEL_NS = 1200.0
 EDGE_NS = 5.0
 TAIL_NS = 2100.0
 
-TRIAL_LEVELS = [0.008, 0.025, 0.09, 0.8]
+# The first conversion after reset is the wake conversion, so it is not given the 8 mV level.
+TRIAL_LEVELS = [0.3, 0.008, 0.02, 0.06, 0.8]
 
 PROBES = ["vin_src", "clk", "e_samp", "done", "dp", "dn", "e_load",
           "xadc.xcell.a", "xadc.xcell.b", "xadc.f", "xadc.fin", "xadc.vs"]
@@ -33,14 +34,14 @@ def level_source(levels):
     return "Vin vin_src 0\n+ PWL(" + " ".join(points) + ")", time + TAIL_NS - LEVEL_NS
 
 
-def control(stop_ns, output):
+def control(step, stop_ns, output):
     """Control block that saves the probes and writes them to the output file."""
     names = " ".join(PROBES)
     return "\n".join([
         ".control",
         "set num_threads=1",
         f"save {names}",
-        f"tran 1n {stop_ns / 1000:.3f}u",
+        f"tran {step} {stop_ns / 1000:.3f}u",
         f"wrdata {output} {names}",
         "rusage traniter trantime",
         ".endc",
@@ -55,7 +56,10 @@ def converter_deck(header, netlist, logic, output, levels=None):
     body = body.split(".control", 1)[0]
     body = body.replace(".include spice/krelog_logic_cosim.inc", f".include {logic}")
     body = body.replace(".include spice/krelog_analog.spice", f".include {ROOT / 'spice' / 'krelog_analog.spice'}")
-    stop_ns = float(re.search(r"\.param tstop=([0-9.]+)u", body).group(1)) * 1000
+    transient = re.search(r"^tran\s+(\S+)\s+([0-9.]+)u\s*$", text, re.M)
+    if transient is None:
+        raise ValueError(f"{CONV16}: no transient line")
+    step, stop_ns = transient.group(1), float(transient.group(2)) * 1000
     if levels is not None:
         source, stop_ns = level_source(levels)
         body, count = re.subn(r"^Vin vin_src 0\n\+ PWL\([^)]*\)", source, body, flags=re.M)
@@ -64,7 +68,7 @@ def converter_deck(header, netlist, logic, output, levels=None):
         title = f"krelog model bench: converter at {len(levels)} levels for the trial errors"
     else:
         title = title + ", with the model bench's probes"
-    return (f"{title}\n.include {header}\n.include {netlist}\n{body}" + control(stop_ns, output))
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}" + control(step, stop_ns, output)
 
 
 def logic_include(path):
