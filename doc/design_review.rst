@@ -95,8 +95,9 @@ onwards came from a second reading of the plan and from the first simulations of
      - serious
      - The follower output is reset only after the input switch has closed on its new node, never during a
        move, and not at all in the copy half (the target's own reset is enough there). The input pair was
-       narrowed from 40 um to 10 um.
-     - conv16 per-trial holder values
+       narrowed from 40 um to 10 um, which leaves the follower's tail only 44 mV above Vdsat at ss_cold
+       (open).
+     - conv16 per-trial holder values, headroom
    * - DR-13
      - The follower's sink bias flows into the negative rail, and a 10 uA pump cannot carry the 30 to 60 uA
        that the output stage needs for its phase margin.

@@ -50,7 +50,39 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `make test` on a clean
+clone of the project (commit a92ac41, 20 December 2026) unless the row says otherwise. Each run of the sixteen-level
+bench took about 45 CPU minutes. The table lists every row of the specification; the reasons for each open row are
+in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+| --- | --- | --- | --- | --- | --- |
+| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.25 | 2.12 | 1.50 | met at tt, open at ss_cold |
+| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.25 in every sample | | | open (no analog figure beside the codes) |
+| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 39.6 | 55.8 | 6.2 | open |
+| follower_stability: worst phase margin | 60 deg min | 68.4 | 72.3 | 56.9 | open at ff_hot |
+| bias_startup: start-up after PD release or supply ramp | 500 ns | 170 | 173 | 163 | met |
+| follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 290 | 44 | 536 | open at ss_cold |
+| preamp_headroom | 50 mV min | 325 | 100 | 549 | met |
+| parked: VDDA current, PD high, clock stopped | 1 uA | 0.003 | 0.001 | 0.72 | met (checked with `signoff sim` at each corner after the CI run) |
+| wake_up: PD release to the first valid conversion | 2 us | 1.76 us, first code at 8 mV wrong | | | open, run by hand |
+| running: active current at 10 MHz | 400 uA | 320 | | | open, run by hand on the design before the delay lines were gated |
+| wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, run by hand |
+| model_agreement: model against transistor codes | 1 LSB | 2 | | | open, run by hand |
+| sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
+| sequencer_route: routing and DRC violations | 0 | 0 | | | met |
+| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
+| wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, run by hand |
+| wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, run by hand |
+
+The sixteen codes at tt are 179, 184, 190, 195, 200, 205, 210, 215, 221, 226, 231, 236, 241, 247, 252 and 255 for
+levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 184, 189, 195, 200, 205, 210, 215, 220,
+225, 230, 236, 241, 246, 251 and 255).
+
+Figures marked "run by hand" come from single runs of the benches in `benches/` by the make targets
+`model-bench`, `model-agreement` and `logic-synth` or by `signoff sim`, on the schematics of the same day; they
+are not part of CI because each costs 20 to 65 CPU minutes a corner.
 
 ## Using it
 
@@ -59,7 +91,7 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy and pytest, and `sign
 command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
-Convert sixteen levels from 200 mV to 0.8 V at the typical corner and print the codes (about 40 CPU minutes):
+Convert sixteen levels from 200 mV to 0.8 V at the typical corner and print the codes (about 45 CPU minutes):
 
 ```
 make convert
