@@ -7,31 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from codes import edges, read_wrdata
+
 ALPHA = 1.0182
 WEIGHTS = [128, 64, 32, 16, 8, 4, 2, 1]
 NAMES = ["a", "b", "fin", "clk", "samp", "dp"]
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file, one (time, value) pair per vector, by name."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: no simulation output")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable simulation output ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise ValueError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]} in {data.shape[0]} rows")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def crossings(time, wave, threshold, rising):
-    above = wave > threshold
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def trial_errors(time, waves, high, period=100e-9):
@@ -45,8 +25,8 @@ def trial_errors(time, waves, high, period=100e-9):
         return float(np.interp(moment, time, waves[name]))
 
     results = []
-    rising = crossings(time, waves["clk"], high / 2, rising=True)
-    for sampled in crossings(time, waves["samp"], high / 2, rising=False):
+    rising = edges(time, waves["clk"], high / 2, rising=True)
+    for sampled in edges(time, waves["samp"], high / 2, rising=False):
         later = rising[rising > sampled]
         if len(later) < 9:
             continue
