@@ -74,6 +74,11 @@ in `signoff/pending`.
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
 | sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
 | wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, run by hand |
+| copy_settle (project goal): follower copy into the trial-2 load | 38 ns | 61 | 100 | 97 | open |
+| follower_gain_8mv (project goal): loop gain at 8 mV output | 60 dB min | 58 | 66 | 30 | open |
+| sampler_pedestal (project goal): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open (`signoff sim` after the CI run) |
+| trial_error (project goal): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 39.6 | 55.8 | 6.2 | open |
+| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 15 | 255, 0 | 255, 31 | open below the range |
 | wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, run by hand |
 
 The sixteen codes at tt are 179, 184, 190, 195, 200, 205, 210, 215, 221, 226, 231, 236, 241, 247, 252 and 255 for
