@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the
-requirements and the plan. They worked concrete cases by hand. The table keeps each finding, its severity, the
+Before design work the plan was reviewed against the requirements alone, by working concrete cases through it by
+hand. The table keeps each finding, its severity, the
 fix that the design carries (or the reason there is none) and the bench or run that covers it. Findings DR-10
 onwards came from a second reading of the plan and from the first simulations of the whole converter.
 
