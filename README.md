@@ -102,7 +102,7 @@ Convert sixteen levels from 200 mV to 0.8 V at the typical corner and print the 
 make convert
 ```
 
-The codes of each level are in `build/signoff/krelog.sim.conv16/spec/conv16/tt/run.log`.
+The codes of each level are in `build/signoff/krelog.sim.conv16/spec/conv16/tt/post.log`.
 
 Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
