@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from codes import edges, read_wrdata
+
 UREF = 0.8
 ALPHA = 1.0182
 CS = 53.75
@@ -94,26 +96,6 @@ def pedestal(path):
     gain = (sampled[1] - held[1] - (sampled[0] - held[0])) / (held[1] - held[0])
     offset = sampled[0] - (1 + gain) * held[0]
     return offset, gain
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file by name."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: no converter output")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise ValueError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def edges(time, wave, threshold, rising):
-    """Interpolated crossing times of a threshold in one direction."""
-    above = wave > threshold
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def trials(time, waves, high, bits=range(BITS - 1, -1, -1)):
