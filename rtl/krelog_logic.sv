@@ -3,21 +3,19 @@
 `timescale 1ns/1ps
 
 module krelog_logic (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       PD,
-    input  logic       START,
-    input  logic       DP,
-    input  logic       DN,
-    input  logic       Q,
-    input  logic [12:0] TAPS,
-    output logic [7:0] CODE,
-    output logic       DONE,
-    output logic       READY,
-    output logic       KGO,
-    output logic       NGO,
-    output logic       GO,
-    output logic [50:0] EN
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        PD,
+    input  logic        START,
+    input  logic        DP,
+    input  logic        DN,
+    input  logic        Q,
+    input  logic [6:0]  TAPS,
+    output logic [7:0]  CODE,
+    output logic        DONE,
+    output logic        READY,
+    output logic        GO,
+    output logic [48:0] EN
 );
 
     logic       smp, load, az, os, finv, fina, finb, copya, copyb, rsta, rstb, rstfh, rstfl, len;
@@ -32,22 +30,21 @@ module krelog_logic (
         .BF(bf), .ATA(ata), .ATB(atb), .LEN(len)
     );
 
-    // Tap order, top bit first: K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8
+    // Tap order, top bit first: D3 D5_B D6 D7_B D8 D9_B D13
     krelog_phases decoder (
         .CLK(CLK), .PARK(PD | ~RST_N),
-        .K1(TAPS[12]), .K2(TAPS[11]), .N2(TAPS[10]), .N5(TAPS[9]), .N6(TAPS[8]), .N7(TAPS[7]), .N8(TAPS[6]),
-        .N9(TAPS[5]), .N13(TAPS[4]),
-        .G3(TAPS[3]), .G5(TAPS[2]), .G7(TAPS[1]), .G8(TAPS[0]),
+        .D3(TAPS[6]), .D5_B(TAPS[5]), .D6(TAPS[4]), .D7_B(TAPS[3]), .D8(TAPS[2]), .D9_B(TAPS[1]),
+        .D13(TAPS[0]),
         .SMP(smp), .LOAD(load), .AZ(az), .OS(os), .FINV(finv), .FINA(fina), .FINB(finb),
         .COPYA(copya), .COPYB(copyb), .RSTA(rsta), .RSTB(rstb), .RSTFH(rstfh), .RSTFL(rstfl),
         .BF(bf), .ATA(ata), .ATB(atb), .LEN(len),
-        .KGO(KGO), .NGO(NGO), .GO(GO),
-        .EN_LOAD(EN[50]), .EN_HV(EN[49]), .EN_HS(EN[48]), .EN_RA(EN[47]), .EN_RB(EN[46]), .EN_RF(EN[45]),
-        .EN_CWA(EN[44]), .EN_CWB(EN[43]), .EN_CMA(EN[42]), .EN_CMB(EN[41]),
-        .EN_FA(EN[40]), .EN_FB(EN[39]), .EN_FV(EN[38]),
-        .EN_TB(EN[37:30]), .EN_TA(EN[29:23]), .EN_BF(EN[22:15]), .EN_BS(EN[14:7]),
-        .EN_SAMP(EN[6]), .EN_BOT(EN[5]), .EN_AZ(EN[4]), .EN_OS(EN[3]), .EN_LATCH(EN[2]),
-        .EN_PUMP_P(EN[1]), .EN_PUMP_N(EN[0])
+        .GO(GO),
+        .EN_LOAD(EN[48]), .EN_HV(EN[47]), .EN_CWA(EN[46]), .EN_CWB(EN[45]), .EN_CMA(EN[44]), .EN_CMB(EN[43]),
+        .EN_FA(EN[42]), .EN_FB(EN[41]), .EN_FV(EN[40]),
+        .EN_TB(EN[39:32]), .EN_TA(EN[31:25]), .EN_BF(EN[24:17]),
+        .EN_SAMP(EN[16]), .EN_BOT(EN[15]), .EN_AZ(EN[14]), .EN_OS(EN[13]),
+        .EN_HS_B(EN[12]), .EN_RA_B(EN[11]), .EN_RB_B(EN[10]), .EN_RF_B(EN[9]), .EN_BS_B(EN[8:1]),
+        .LATCH_B(EN[0])
     );
 
 endmodule

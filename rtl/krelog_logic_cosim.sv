@@ -3,19 +3,18 @@
 `timescale 1ps/1ps
 
 // The Icarus shim of d_cosim carries at most 32 bits on a port, so the outputs
-// leave on two ports of 32, read from the top bit of the first.
+// leave on two ports, read from the top bit of the first.
 module krelog_logic_cosim (
-    input  logic [19:0] inputs,
+    input  logic [13:0] inputs,
     output logic [31:0] outputs_high,
-    output logic [31:0] outputs_low
+    output logic [27:0] outputs_low
 );
 
     krelog_logic logic_top (
-        .CLK(inputs[19]), .RST_N(inputs[18]), .PD(inputs[17]), .START(inputs[16]),
-        .DP(inputs[15]), .DN(inputs[14]), .Q(inputs[13]), .TAPS(inputs[12:0]),
-        .CODE(outputs_high[31:24]), .DONE(outputs_high[23]), .READY(outputs_high[22]),
-        .KGO(outputs_high[21]), .NGO(outputs_high[20]), .GO(outputs_high[19]),
-        .EN({outputs_high[18:0], outputs_low})
+        .CLK(inputs[13]), .RST_N(inputs[12]), .PD(inputs[11]), .START(inputs[10]),
+        .DP(inputs[9]), .DN(inputs[8]), .Q(inputs[7]), .TAPS(inputs[6:0]),
+        .CODE(outputs_high[31:24]), .DONE(outputs_high[23]), .READY(outputs_high[22]), .GO(outputs_high[21]),
+        .EN({outputs_high[20:0], outputs_low})
     );
 
 endmodule

@@ -5,20 +5,14 @@
 module krelog_phases (
     input  logic       CLK,
     input  logic       PARK,
-    // delay taps of the drivers: K after the rising edge, N after the falling edge, G after GO rises
-    input  logic       K1,
-    input  logic       K2,
-    input  logic       N2,
-    input  logic       N5,
-    input  logic       N6,
-    input  logic       N7,
-    input  logic       N8,
-    input  logic       N9,
-    input  logic       N13,
-    input  logic       G3,
-    input  logic       G5,
-    input  logic       G7,
-    input  logic       G8,
+    // taps of the drivers' delay line, every second one inverted
+    input  logic       D3,
+    input  logic       D5_B,
+    input  logic       D6,
+    input  logic       D7_B,
+    input  logic       D8,
+    input  logic       D9_B,
+    input  logic       D13,
     // sequencer phases
     input  logic       SMP,
     input  logic       LOAD,
@@ -37,16 +31,11 @@ module krelog_phases (
     input  logic [6:0] ATA,
     input  logic [7:0] ATB,
     input  logic       LEN,
-    // starts of the delay lines and switch enables, high = closed
-    output logic       KGO,
-    output logic       NGO,
+    // start of the delay line
     output logic       GO,
+    // transmission gate enables, high = closed
     output logic       EN_LOAD,
     output logic       EN_HV,
-    output logic       EN_HS,
-    output logic       EN_RA,
-    output logic       EN_RB,
-    output logic       EN_RF,
     output logic       EN_CWA,
     output logic       EN_CWB,
     output logic       EN_CMA,
@@ -57,14 +46,17 @@ module krelog_phases (
     output logic [7:0] EN_TB,
     output logic [6:0] EN_TA,
     output logic [7:0] EN_BF,
-    output logic [7:0] EN_BS,
     output logic       EN_SAMP,
     output logic       EN_BOT,
     output logic       EN_AZ,
     output logic       EN_OS,
-    output logic       EN_LATCH,
-    output logic       EN_PUMP_P,
-    output logic       EN_PUMP_N
+    // NMOS switch enables and the latch clock, low = closed
+    output logic       EN_HS_B,
+    output logic       EN_RA_B,
+    output logic       EN_RB_B,
+    output logic       EN_RF_B,
+    output logic [7:0] EN_BS_B,
+    output logic       LATCH_B
 );
 
     // Values before the last edge
@@ -101,61 +93,66 @@ module krelog_phases (
         end
     end
 
-    // Delay line starts
-    // The lines run only in the cycles that use them, because every tap edge costs
-    // simulation time: K around the load edges of cycles 0 to 2, N in the low halves
-    // of the sampling cycle and the trials.
-    assign KGO = CLK & FINV;
-    assign NGO = ~CLK & (RSTFL | (smp_before & ~SMP));
+    // Delay line
+    // One line times both halves of a cycle. GO starts it with the clock in cycles 0
+    // to 2 and with the copy in the trials, so its taps count from the decision in
+    // the high half. GO falls with the copy enables at the falling edge, and the
+    // taps then return one by one and count the low half. A tap is high while the
+    // line is out, so it has passed in the high half and returned in the low half.
+    logic d3, d5, d6, d7, d8, d9, d13;
 
-    // Copy start
-    // GO rises with the copy of every trial, at the edge for trial 1 and at the
-    // decision for the others; the drivers delay it into G3 to G8.
-    assign GO = COPYA | COPYB;
+    assign GO  = COPYA | COPYB | (CLK & FINV);
+    assign d3  = D3;
+    assign d5  = ~D5_B;
+    assign d6  = D6;
+    assign d7  = ~D7_B;
+    assign d8  = D8;
+    assign d9  = ~D9_B;
+    assign d13 = D13;
 
     // Load and half step: load closes first and opens first
     assign EN_LOAD = LOAD;
-    assign EN_HV   = (LOAD & ~(~load_before & CLK & ~K2)) | (load_before & ~LOAD & CLK & ~K1);
-    assign EN_HS   = ~LOAD & ~(load_before & CLK & ~K2);
+    assign EN_HV   = (LOAD & ~(~load_before & CLK & ~d5)) | (load_before & ~LOAD & CLK & ~d3);
+    assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
-    // Resets: target for 7 ns after GO, follower output 9 to 13 ns after the falling edge
+    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half
     // The output is reset only once the follower input has settled on the target.
     // A follower forced off its operating point no longer bootstraps its input
     // pair, and an input switch closing then shares the pair's gate charge with
     // the held node.
-    assign EN_RA = RSTA & ~G7;
-    assign EN_RB = RSTB & ~G7;
-    assign EN_RF = RSTFL & N9 & ~N13;
+    assign EN_RA_B = ~(RSTA & ~d7);
+    assign EN_RB_B = ~(RSTB & ~d7);
+    assign EN_RF_B = ~(RSTFL & ~CLK & ~d9 & d13);
 
-    // Copy: wide switch opens at the falling edge, last switch 6 ns later
+    // Copy: wide switch opens with the decision's end, last switch 6 ns later
     // The 6 ns let the wide switch's channel charge drain through the last switch.
-    assign EN_CWA = COPYA & G8;
-    assign EN_CWB = COPYB & G8;
-    assign EN_CMA = (COPYA & G8) | (copya_before & ~CLK & ~N6);
-    assign EN_CMB = (COPYB & G8) | (copyb_before & ~CLK & ~N6);
+    assign EN_CWA = COPYA & d8;
+    assign EN_CWB = COPYB & d8;
+    assign EN_CMA = (COPYA & d8) | (copya_before & ~CLK & d6);
+    assign EN_CMB = (COPYB & d8) | (copyb_before & ~CLK & d6);
 
-    // Ratio capacitor bottom plates: on F during the copy, released 7 ns and grounded 8 ns after the edge
+    // Ratio capacitor bottom plates: on F during the copy, released at 7 ns and grounded at 8 ns
     // Cr_128 floats from the load until trial 1 grounds it.
     logic [7:0] bottom_busy;
 
-    assign EN_BF = (BF & {8{G8}}) | (bf_before & {8{~CLK & ~N7}});
-    assign bottom_busy = (BF & {8{G7}}) | (bf_before & {8{~CLK & ~N8}});
-    assign EN_BS = ~(bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0});
+    assign EN_BF       = (BF & {8{d8}}) | (bf_before & {8{~CLK & d7}});
+    assign bottom_busy = (BF & {8{d7}}) | (bf_before & {8{~CLK & d8}});
+    assign EN_BS_B     = bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0};
 
     // Top plates change only while their node is reset or loaded
     assign EN_TA = ATA;
     assign EN_TB = ATB;
 
-    // Follower input: after a decision the old switch opens at 3 ns and the new one
-    // closes at 5 ns; at the falling edge they wait for the last copy switch
-    // and move at 7 and 8 ns
+    // Follower input: in the high half the old switch opens at 3 ns and the new one
+    // closes at 5 ns; in the low half they wait for the last copy switch and move
+    // at 7 and 8 ns
     logic [2:0] fin_now, fin_before, fin_enable;
     logic       tap_open, tap_close;
 
     assign fin_now    = {FINV, FINA, FINB};
     assign fin_before = CLK ? fin_high : fin_low;
-    assign tap_open   = CLK ? G3 : N7;
-    assign tap_close  = CLK ? G5 : N8;
+    assign tap_open   = CLK ? d3 : ~d7;
+    assign tap_close  = CLK ? d5 : ~d8;
 
     always_comb begin
         for (int i = 0; i < 3; i++)
@@ -164,17 +161,15 @@ module krelog_phases (
 
     assign {EN_FV, EN_FA, EN_FB} = fin_enable;
 
-    // Sampler: bottom plate opens at the falling edge, input 2 ns later, bottom plate back at 5 ns
-    assign EN_SAMP = SMP | (smp_before & ~CLK & ~N2);
-    assign EN_BOT  = ~(smp_before & ~SMP & ~CLK & ~N5);
+    // Sampler: bottom plate opens at the falling edge, input 3 ns later, bottom plate back at 6 ns
+    assign EN_SAMP = SMP | (smp_before & ~CLK & d3);
+    assign EN_BOT  = ~(smp_before & ~SMP & ~CLK & d6);
 
     // Follower auto-zero and preamp offset storage
     assign EN_AZ = AZ;
     assign EN_OS = OS;
 
-    // Latch clock and pump phases
-    assign EN_LATCH  = CLK & LEN;
-    assign EN_PUMP_P = ~PARK & CLK & K1;
-    assign EN_PUMP_N = ~PARK & ~CLK & ~K1;
+    // Latch clock
+    assign LATCH_B = ~(CLK & LEN);
 
 endmodule

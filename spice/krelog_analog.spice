@@ -1,25 +1,25 @@
 * krelog analog top
 
-.subckt krelog_analog VIN VREF KGO NGO PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB
-+ E_FV E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6
-+ E_BF5 E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS
-+ E_LATCH E_PUMPP E_PUMPN K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 DP DN Q VDDA VSSA VDDD VSSD
+.subckt krelog_analog VIN VREF GO PD E_LOAD E_HV E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1
++ E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5 E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_SAMP E_BOT
++ E_AZ E_OS E_HS_B E_RA_B E_RB_B E_RF_B E_BS7_B E_BS6_B E_BS5_B E_BS4_B E_BS3_B E_BS2_B E_BS1_B E_BS0_B
++ E_LATCH_B D3 D5_B D6 D7_B D8 D9_B D13 DP DN Q VDDA VSSA VDDD VSSD
 
-* switch drivers and delay taps on the digital supply
-Xdrivers KGO NGO PD GO E_LOAD E_HV E_HS E_RA E_RB E_RF E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5
-+ E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6 E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5 E_BF4 E_BF3 E_BF2
-+ E_BF1 E_BF0 E_BS7 E_BS6 E_BS5 E_BS4 E_BS3 E_BS2 E_BS1 E_BS0 E_SAMP E_BOT E_AZ E_OS E_LATCH E_PUMPP E_PUMPN LA
-+ LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV HV_B HS BV7 BV7_B
-+ TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TB7_B TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4 TA3 TA2 TA1 TA0
-+ TA6_B TA5_B TA4_B TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B BF4_B BF3_B BF2_B
-+ BF1_B BF0_B BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 SAMP SAMP_B BOT BOT_B AZON AZON_B OSON OSON_B LATCH CLK_P CLK_N
-+ PDA K1 K2 N2 N5 N6 N7 N8 N9 N13 G3 G5 G7 G8 VDDD VSSD krelog_drivers
+* switch drivers and delay line on the digital supply
+Xdrivers GO PD E_LOAD E_HV E_CWA E_CWB E_CMA E_CMB E_FA E_FB E_FV E_TB7 E_TB6 E_TB5 E_TB4 E_TB3 E_TB2 E_TB1 E_TB0 E_TA6
++ E_TA5 E_TA4 E_TA3 E_TA2 E_TA1 E_TA0 E_BF7 E_BF6 E_BF5 E_BF4 E_BF3 E_BF2 E_BF1 E_BF0 E_SAMP E_BOT E_AZ E_OS
++ E_HS_B E_RA_B E_RB_B E_RF_B E_BS7_B E_BS6_B E_BS5_B E_BS4_B E_BS3_B E_BS2_B E_BS1_B E_BS0_B E_LATCH_B L L_B HV
++ HV_B CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TB7_B
++ TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4 TA3 TA2 TA1 TA0 TA6_B TA5_B TA4_B TA3_B TA2_B TA1_B
++ TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B BF4_B BF3_B BF2_B BF1_B BF0_B SAMP SAMP_B BOT BOT_B
++ AZON AZON_B OSON OSON_B HS RA RB RF BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 LATCH PDA D3 D5_B D6 D7_B D8 D9_B D13 VDDD
++ VSSD krelog_drivers
 
 * recurrent cell
-Xcell VREF VS F FIN LA LA_B LB LB_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV
-+ HV_B HS BV7 BV7_B TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TB7_B TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4
-+ TA3 TA2 TA1 TA0 TA6_B TA5_B TA4_B TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B
-+ BF4_B BF3_B BF2_B BF1_B BF0_B BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 VDDA VSSA krelog_cell
+Xcell VREF VS F FIN L L_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA_B FB FB_B FV FV_B HV HV_B HS TB7
++ TB6 TB5 TB4 TB3 TB2 TB1 TB0 TB7_B TB6_B TB5_B TB4_B TB3_B TB2_B TB1_B TB0_B TA6 TA5 TA4 TA3 TA2 TA1 TA0 TA6_B
++ TA5_B TA4_B TA3_B TA2_B TA1_B TA0_B BF7 BF6 BF5 BF4 BF3 BF2 BF1 BF0 BF7_B BF6_B BF5_B BF4_B BF3_B BF2_B BF1_B
++ BF0_B BS7 BS6 BS5 BS4 BS3 BS2 BS1 BS0 VDDA VSSA krelog_cell
 
 * sampler, bias and follower
 * The follower's sinking rail is on VSSA until krelog_negrail holds its load.

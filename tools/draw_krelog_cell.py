@@ -26,9 +26,8 @@ def main(path):
 
     # ports
     sheet.ports(["VREF", "VS", "F", "FIN"], "inout")
-    gates = ["LA", "LA_B", "LB", "LB_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
-             "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS",
-             "BV7", "BV7_B"]
+    gates = ["L", "L_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
+             "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS"]
     gates += [f"TB{k}" for k in bits] + [f"TB{k}_B" for k in bits]
     gates += [f"TA{k}" for k in bits if k < 7] + [f"TA{k}_B" for k in bits if k < 7]
     gates += [f"BF{k}" for k in bits] + [f"BF{k}_B" for k in bits] + [f"BS{k}" for k in bits]
@@ -74,11 +73,11 @@ def main(path):
         # bottom plate on the follower or on VSSA
         tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", wide, wide, "charges the plate parasitic")
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
-    tg(sheet, "SBV7", "RB7", "VREF", "BV7", "BV7_B", 4, 4, "Cr_128 zeroed at VREF for trial 1")
+    tg(sheet, "SBV7", "RB7", "VREF", "HV", "HV_B", 4, 4, "Cr_128 zeroed at VREF for trial 1")
 
     # load, reset and copy
     for node in "AB":
-        tg(sheet, f"SL{node}", node, "VREF", f"L{node}", f"L{node}_B", 2, 4, "loads 2.85 pF in 200 ns")
+        tg(sheet, f"SL{node}", node, "VREF", "L", "L_B", 2, 4, "loads 2.85 pF in 200 ns")
         mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 4, note="resets Cs + Cr_64 in 7 ns")
         tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
            "wide copy: Ron (Cs + Cr_64) settles trial 2")

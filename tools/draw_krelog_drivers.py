@@ -5,98 +5,91 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from schematic import Schematic, stdcell  # noqa: E402
+from schematic import Schematic, mim, mos  # noqa: E402
 
-# resistor length per ns of tap delay with two capacitor units, from a tt and ff run of one tap
-UM_PER_NS = 8.5
-
-
-def tap(sheet, name, source, out, delay_ns):
-    """RC delay tap: inverter, poly resistor, MIM load, inverter back."""
-    stdcell(sheet, "inv_1", f"{name}I", {"A": source, "Y": f"{name}_d"})
-    length = round(delay_ns * UM_PER_NS, 1)
-    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", f"{name}R", {"P": f"{name}_d", "M": f"{name}_r", "B": "VSSD"},
-                 f"L={length} model=res_high_po_0p35 spiceprefix=X mult=1", f"{delay_ns} ns tap")
-    sheet.device("sky130_fd_pr/cap_mim_m3_1.sym", f"{name}C", {"c0": f"{name}_r", "c1": "VSSD"},
-                 "model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X")
-    stdcell(sheet, "inv_1", f"{name}O", {"A": f"{name}_r", "Y": out})
-
-
-def pair(sheet, name, source, strength=1):
-    """Gate pair for a transmission gate: NAME follows the source, NAME_B is its inverse."""
-    stdcell(sheet, f"inv_{strength}", f"D{name}B", {"A": source, "Y": f"{name}_B"})
-    stdcell(sheet, f"inv_{strength}", f"D{name}", {"A": f"{name}_B", "Y": name})
-
-
-def single(sheet, name, source, strength=1):
-    """Gate of an NMOS switch."""
-    stdcell(sheet, f"inv_{strength}", f"D{name}B", {"A": source, "Y": f"{name}_n"})
-    stdcell(sheet, f"inv_{strength}", f"D{name}", {"A": f"{name}_n", "Y": name})
-
+# delay line taps: name, delay from GO in ns, and the stage's resistor in um of res_high_po_0p35
+# with two capacitor units, set from tt runs of the delay_line bench; every second tap is inverted
+TAPS = [("D3", 3, 28.0), ("D5_B", 5, 17.0), ("D6", 6, 7.0), ("D7_B", 7, 7.5), ("D8", 8, 7.0),
+        ("D9_B", 9, 8.5), ("D13", 13, 46.0)]
 
 BITS = list(range(7, -1, -1))
-ENABLES = (["E_LOAD", "E_HV", "E_HS", "E_RA", "E_RB", "E_RF", "E_CWA", "E_CWB", "E_CMA", "E_CMB",
-            "E_FA", "E_FB", "E_FV"] + [f"E_TB{k}" for k in BITS] + [f"E_TA{k}" for k in BITS if k < 7]
-           + [f"E_BF{k}" for k in BITS] + [f"E_BS{k}" for k in BITS]
-           + ["E_SAMP", "E_BOT", "E_AZ", "E_OS", "E_LATCH", "E_PUMPP", "E_PUMPN"])
-TAPS = ["K1", "K2", "N2", "N5", "N6", "N7", "N8", "N9", "N13", "G3", "G5", "G7", "G8"]
+
+
+def inverter(sheet, name, source, out, strength=1, note=""):
+    """Inverter with the widths of the kit's inv_1 per unit of strength, one device a side."""
+    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", round(0.65 * strength, 2), fingers=strength,
+        series=False, note=note)
+    mos(sheet, "ph", f"{name}P", out, source, "VDDD", "VDDD", round(1.0 * strength, 2), fingers=strength,
+        series=False)
+
+
+def tap_inverter(sheet, name, source, out, note="threshold near mid-supply, so both edges match"):
+    """Inverter of the delay line, strong enough that the poly resistor sets the stage delay."""
+    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", 1.0, series=False, note=note)
+    mos(sheet, "p", f"{name}P", out, source, "VDDD", "VDDD", 2.5, series=False)
+
+
+def pair(sheet, name, enable, strength=1, note=""):
+    """Gate pair of a transmission gate: NAME_B drives the PMOS gates, NAME the NMOS gates."""
+    inverter(sheet, f"D{name}B", enable, f"{name}_B", strength, note)
+    inverter(sheet, f"D{name}", f"{name}_B", name, strength)
 
 
 def main(path):
     sheet = Schematic("krelog switch drivers", columns=8)
 
     # ports
-    sheet.ports(["KGO", "NGO", "PD", "GO"] + ENABLES, "in")
-    outputs = ["LA", "LA_B", "LB", "LB_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
-               "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS",
-               "BV7", "BV7_B"]
-    outputs += [f"TB{k}" for k in BITS] + [f"TB{k}_B" for k in BITS]
-    outputs += [f"TA{k}" for k in BITS if k < 7] + [f"TA{k}_B" for k in BITS if k < 7]
-    outputs += [f"BF{k}" for k in BITS] + [f"BF{k}_B" for k in BITS] + [f"BS{k}" for k in BITS]
-    outputs += ["SAMP", "SAMP_B", "BOT", "BOT_B", "AZON", "AZON_B", "OSON", "OSON_B", "LATCH", "CLK_P", "CLK_N", "PDA"]
-    sheet.ports(outputs + TAPS, "out")
+    pairs = (["LOAD", "HV", "CWA", "CWB", "CMA", "CMB", "FA", "FB", "FV"] + [f"TB{k}" for k in BITS]
+             + [f"TA{k}" for k in BITS if k < 7] + [f"BF{k}" for k in BITS] + ["SAMP", "BOT", "AZ", "OS"])
+    singles = ["HS", "RA", "RB", "RF"] + [f"BS{k}" for k in BITS]
+    sheet.ports(["GO", "PD"] + [f"E_{name}" for name in pairs] + [f"E_{name}_B" for name in singles]
+                + ["E_LATCH_B"], "in")
+    outputs = ["L", "L_B", "HV", "HV_B", "CWA", "CWA_B", "CWB", "CWB_B", "CMA", "CMA_B", "CMB", "CMB_B",
+               "FA", "FA_B", "FB", "FB_B", "FV", "FV_B"]
+    for group in ("TB", "TA", "BF"):
+        names = [f"{group}{k}" for k in BITS if group != "TA" or k < 7]
+        outputs += names + [f"{name}_B" for name in names]
+    outputs += ["SAMP", "SAMP_B", "BOT", "BOT_B", "AZON", "AZON_B", "OSON", "OSON_B"]
+    outputs += singles + ["LATCH", "PDA"]
+    sheet.ports(outputs + [tap for tap, *_ in TAPS], "out")
     sheet.ports(["VDDD", "VSSD"], "inout")
 
-    # delay taps after the load edges, the falling edges and the copy start
-    tap(sheet, "TK1", "KGO", "K1", 1)
-    tap(sheet, "TK2", "K1", "K2", 1)
-    tap(sheet, "TN2", "NGO", "N2", 2)
-    tap(sheet, "TN5", "N2", "N5", 3)
-    tap(sheet, "TN6", "N5", "N6", 1)
-    tap(sheet, "TN7", "N6", "N7", 1)
-    tap(sheet, "TN8", "N7", "N8", 1)
-    tap(sheet, "TN9", "N8", "N9", 1)
-    tap(sheet, "TN13", "N9", "N13", 4)
-    tap(sheet, "TG3", "GO", "G3", 3)
-    tap(sheet, "TG5", "G3", "G5", 2)
-    tap(sheet, "TG7", "G5", "G7", 2)
-    tap(sheet, "TG8", "G7", "G8", 1)
+    # delay line: each tap's inverter drives the next resistor, so one inverter a tap
+    tap_inverter(sheet, "DLIN", "GO", "GO_B", "drives the first stage")
+    source, before = "GO_B", 0
+    for tap, delay, length in TAPS:
+        sheet.device("sky130_fd_pr/res_high_po_0p35.sym", f"R{tap}", {"P": source, "M": f"{tap}_r", "B": "VSSD"},
+                     f"L={length} model=res_high_po_0p35 spiceprefix=X mult=1", f"{delay - before} ns stage")
+        mim(sheet, f"C{tap}", f"{tap}_r", "VSSD", 2)
+        tap_inverter(sheet, f"I{tap}", f"{tap}_r", tap)
+        source, before = tap, delay
 
     # gate pairs of the transmission gates
-    for name, enable in (("LA", "E_LOAD"), ("LB", "E_LOAD"), ("HV", "E_HV"), ("BV7", "E_HV"),
-                         ("FA", "E_FA"), ("FB", "E_FB"), ("FV", "E_FV"), ("CMA", "E_CMA"), ("CMB", "E_CMB"),
-                         ("SAMP", "E_SAMP"), ("BOT", "E_BOT"), ("AZON", "E_AZ"), ("OSON", "E_OS")):
-        pair(sheet, name, enable)
-    pair(sheet, "CWA", "E_CWA", strength=4)
-    pair(sheet, "CWB", "E_CWB", strength=4)
+    # The load and half-step pairs each drive two switches, so they are twice as wide.
+    pair(sheet, "L", "E_LOAD", 2, "A and B load together")
+    pair(sheet, "HV", "E_HV", 2, "half step and Cr_128 zero together")
+    pair(sheet, "CWA", "E_CWA", 4, "10 um copy switch and its dummies")
+    pair(sheet, "CWB", "E_CWB", 4)
+    for name in ["CMA", "CMB", "FA", "FB", "FV"]:
+        pair(sheet, name, f"E_{name}")
     for k in BITS:
         pair(sheet, f"TB{k}", f"E_TB{k}")
         if k < 7:
             pair(sheet, f"TA{k}", f"E_TA{k}")
         pair(sheet, f"BF{k}", f"E_BF{k}")
+    for name, enable in (("SAMP", "E_SAMP"), ("BOT", "E_BOT"), ("AZON", "E_AZ"), ("OSON", "E_OS")):
+        pair(sheet, name, enable)
 
-    # gates of the NMOS switches
-    for name, enable in (("RA", "E_RA"), ("RB", "E_RB"), ("RF", "E_RF")):
-        single(sheet, name, enable, strength=2)
-    single(sheet, "HS", "E_HS")
-    for k in BITS:
-        single(sheet, f"BS{k}", f"E_BS{k}")
+    # gates of the NMOS switches, from enables that are low when closed
+    for name in ["RA", "RB", "RF"]:
+        inverter(sheet, f"D{name}", f"E_{name}_B", name, 2, "4 um reset switches")
+    for name in ["HS"] + [f"BS{k}" for k in BITS]:
+        inverter(sheet, f"D{name}", f"E_{name}_B", name)
 
-    # latch clock and pump phases
-    stdcell(sheet, "buf_2", "BLATCH", {"A": "E_LATCH", "X": "LATCH"})
-    stdcell(sheet, "buf_2", "BCLKP", {"A": "E_PUMPP", "X": "CLK_P"})
-    stdcell(sheet, "buf_2", "BCLKN", {"A": "E_PUMPN", "X": "CLK_N"})
-    stdcell(sheet, "buf_2", "BPDA", {"A": "PD", "X": "PDA"})
+    # latch clock and power-down to the analog blocks
+    inverter(sheet, "DLATCH", "E_LATCH_B", "LATCH", 2, "StrongARM clock")
+    inverter(sheet, "DPDB", "PD", "PD_B")
+    inverter(sheet, "DPDA", "PD_B", "PDA")
 
     sheet.write(path)
 

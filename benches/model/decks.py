@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONV16 = ROOT / "benches" / "conv16.sp"
+FIXTURE = ROOT / "benches" / "converter.inc"
 
 # Timing of benches/conv16.sp: the first level is held to 1.6 us, every later one for a conversion
 FIRST_HOLD_NS = 1600.0
@@ -54,8 +55,13 @@ def converter_deck(header, netlist, logic, output, levels=None):
     text = CONV16.read_text()
     title, body = text.split("\n", 1)
     body = body.split(".control", 1)[0]
-    body = body.replace(".include spice/krelog_logic_cosim.inc", f".include {logic}")
-    body = body.replace(".include spice/krelog_analog.spice", f".include {ROOT / 'spice' / 'krelog_analog.spice'}")
+    fixture = FIXTURE.read_text()
+    fixture = fixture.replace(".include spice/krelog_logic_cosim.inc", f".include {logic}")
+    fixture = fixture.replace(".include spice/krelog_analog.spice",
+                              f".include {ROOT / 'spice' / 'krelog_analog.spice'}")
+    if body.count(".include benches/converter.inc") != 1:
+        raise ValueError(f"{CONV16}: the converter fixture is not included once")
+    body = body.replace(".include benches/converter.inc", fixture)
     transient = re.search(r"^tran\s+(\S+)\s+([0-9.]+)u\s*$", text, re.M)
     if transient is None:
         raise ValueError(f"{CONV16}: no transient line")
