@@ -1,7 +1,7 @@
 krelog conv16: sixteen levels from 200 mV to 0.8 V through the whole converter
 
 .include benches/converter.inc
-.options klu method=gear rshunt=1e12
+.options klu method=trap rshunt=1e12
 
 * clock, input levels and power-down
 Vclk clk_src 0 PULSE(0 {vdig} 0 0.5n 0.5n 49.5n 100n)
@@ -12,9 +12,9 @@ Vpd pd_src 0 0
 .control
 set num_threads=1
 
-save vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0
+save vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0 xadc.xcell.a xadc.xcell.b
 tran 2n 20.5u
-wrdata codes.txt vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0
+wrdata codes.txt vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0 xadc.xcell.a xadc.xcell.b
 rusage traniter trantime tranpoints
 .endc
 .end

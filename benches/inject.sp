@@ -1,7 +1,7 @@
 krelog inject: trial errors at 8 mV, 80 mV and 0.8 V, and codes above and below the range
 
 .include benches/converter.inc
-.options klu method=gear rshunt=1e12
+.options klu method=trap rshunt=1e12
 
 * clock, input levels and power-down
 Vclk clk_src 0 PULSE(0 {vdig} 0 0.5n 0.5n 49.5n 100n)
@@ -13,7 +13,7 @@ set num_threads=1
 
 save vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0 xadc.xcell.a xadc.xcell.b xadc.fin clk dp
 tran 2n 7.0u
-wrdata trials.txt xadc.xcell.a xadc.xcell.b xadc.fin clk e_samp dp
+wrdata trials.txt xadc.xcell.a xadc.xcell.b xadc.fin clk e_samp dp vin_src
 wrdata codes.txt vin_src e_samp done code7 code6 code5 code4 code3 code2 code1 code0
 rusage traniter trantime tranpoints
 .endc

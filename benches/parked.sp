@@ -1,7 +1,7 @@
 krelog parked: supply currents in power-down with the clock stopped, after a conversion is cut short
 
 .include benches/converter.inc
-.options klu method=gear rshunt=1e12
+.options klu method=trap rshunt=1e12
 
 * The logic runs in d_cosim and draws nothing, so the digital figure holds the
 * drivers and their delay line alone.

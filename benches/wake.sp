@@ -1,7 +1,7 @@
 krelog wake: two power-down releases, first code at 8 mV and at 0.5 V against the last conversion
 
 .include benches/converter.inc
-.options klu method=gear rshunt=1e12
+.options klu method=trap rshunt=1e12
 
 * clock and input levels
 Vclk clk_src 0 PULSE(0 {vdig} 0 0.5n 0.5n 49.5n 100n)

@@ -12,6 +12,9 @@ ALPHA = 1.0182
 CODE_BITS = 8
 LOWEST = 0.008
 
+# Holders are read this long before DONE rises, ahead of the next load
+HELD_LEAD = 2e-9
+
 
 def ideal_n(level):
     """Unrounded code of the log law for an input level in volts."""
@@ -23,6 +26,11 @@ def ideal_n(level):
 def ideal_code(level):
     """Code of an ideal converter with the half-step offset, clamped to 0..255."""
     return min(255, max(0, math.floor(ideal_n(level) + 0.5)))
+
+
+def in_range(level):
+    """True for a level from LOWEST to UREF, each with a 0.1 % tolerance."""
+    return LOWEST * 0.999 <= level <= UREF * 1.001
 
 
 def read_wrdata(path, names):
@@ -67,6 +75,20 @@ def conversions(time, waves, high):
     return results
 
 
+def held_values(time, waves, results, high):
+    """(holder, value) that produced the code of each result, read just before its DONE."""
+    dones = edges(time, waves["done"], high / 2, rising=True)
+    held = []
+    for done, (_, code) in zip(dones, results):
+        # Take the holder from the code itself: it starts on A and moves to the other side at every
+        # kept trial, which reads as a 0 bit. FIN is no guide, because it stays on the last target.
+        kept = CODE_BITS - bin(code).count("1")
+        holder = "a" if kept % 2 == 0 else "b"
+        value = float(np.interp(done - HELD_LEAD, time, waves[holder]))
+        held.append((holder, value))
+    return held
+
+
 def errors(results):
     """Code error against the unrounded law for every result, in LSB."""
     return [code - ideal_n(level) for level, code in results]
@@ -78,22 +100,38 @@ def main(arguments=None):
     parser.add_argument("--expect", type=int, default=0, help="conversions the run must finish")
     parser.add_argument("--high", type=float, default=float(os.environ.get("SIGNOFF_VDIG", 1.8)),
                         help="logic high level in volts")
+    parser.add_argument("--held", action="store_true",
+                        help="the file ends with the holders A and B, report the held value of each code")
     options = parser.parse_args(arguments)
 
+    # Read the run
     names = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+    if options.held:
+        names += ["a", "b"]
     time, waves = read_wrdata(options.path, names)
     results = conversions(time, waves, options.high)
     print(f"reading {options.path}: {len(results)} conversions")
     if len(results) < max(options.expect, 1):
         raise SystemExit(f"only {len(results)} of {max(options.expect, 1)} conversions finished")
-    inside = [(level, code) for level, code in results if LOWEST * 0.999 <= level <= UREF * 1.001]
+
+    # Report the codes in the range
+    inside = [(level, code) for level, code in results if in_range(level)]
     for (level, code), error in zip(inside, errors(inside)):
         print(f"level {level * 1e3:9.3f} mV  code {code:3d}  ideal {ideal_code(level):3d}  error {error:+.3f} LSB")
+
+    # Report the codes outside the range
     above = [code for level, code in results if level > UREF * 1.001]
     below = [code for level, code in results if level < LOWEST * 0.999]
     for name, codes in (("above", above), ("below", below)):
         for code in codes:
             print(f"level {name} the range  code {code:3d}")
+
+    # Report the held values
+    if options.held:
+        held = held_values(time, waves, results, options.high)
+        for (level, code), (holder, value) in zip(results, held):
+            print(f"level {level * 1e3:9.3f} mV  code {code:3d}  held on {holder.upper()} {value * 1e3:9.4f} mV")
+
     print(f"conversions = {len(results)}")
     if above:
         print(f"code_above_range = {min(above)}")
@@ -101,6 +139,12 @@ def main(arguments=None):
         print(f"code_below_range = {max(below)}")
     if inside:
         print(f"err_abs_max_lsb = {max(abs(error) for error in errors(inside)):.4f}")
+    if options.held:
+        print(f"held_mv_last = {held[-1][1] * 1e3:.4f}")
+        if not inside:
+            raise SystemExit("no conversion in the range, so there is no held sum")
+        total = sum(value for (level, _), (_, value) in zip(results, held) if in_range(level))
+        print(f"held_sum_mv = {total * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 from codes import CODE_BITS, edges, ideal_code, read_wrdata  # noqa: E402
 
-# A wake-up whose first code is wrong gets this time, far above any limit
+# A wake-up without a valid code gets this time, far above any limit
 FAILED_US = 1000.0
 
 # Codes are read this long after DONE rises, as in codes.py
@@ -25,7 +25,7 @@ def code_at(time, waves, instant, threshold):
 
 
 def wakeups(time, waves, high):
-    """For each PD release: (release, first DONE, sampled level, codes of every conversion before the next park)."""
+    """For each PD release: (release, sampled level, DONE and code of every conversion before the next park)."""
     threshold = high / 2
     releases = edges(time, waves["pd"], threshold, rising=False)
     raises = edges(time, waves["pd"], threshold, rising=True)
@@ -49,8 +49,17 @@ def wakeups(time, waves, high):
             raise ValueError(f"PD release at {release * 1e9:.1f} ns: the input moved from {levels[0]} V "
                              f"to {levels[1]} V between the first and the last conversion")
         codes = [code_at(time, waves, done, threshold) for done in inside]
-        results.append((release, inside[0], levels[0], codes))
+        results.append((release, levels[0], list(inside), codes))
     return results
+
+
+def first_valid(codes):
+    """Index of the first code equal to the last one, or None when no earlier code is valid."""
+    reference = codes[-1]
+    for index, code in enumerate(codes[:-1]):
+        if code == reference:
+            return index
+    return None
 
 
 def main(arguments=None):
@@ -73,28 +82,32 @@ def main(arguments=None):
         raise SystemExit(f"wake: {len(results)} power-down releases found, {options.expect} expected")
 
     # Report each wake-up
-    # The later conversions are the reference, so they must agree among
-    # themselves before the first code can be judged against them.
+    # The last conversion before the park is the reference. The conversions from the
+    # first valid one on must all agree with it, or the code has not settled.
     worst, wrong = 0.0, []
-    for index, (release, done, level, codes) in enumerate(results, 1):
-        delay_us = (done - release) * 1e6
+    for index, (release, level, dones, codes) in enumerate(results, 1):
         first, later = codes[0], codes[-1]
         print(f"wake-up {index}: PD released at {release * 1e9:.1f} ns, level {level * 1e3:.3f} mV, "
-              f"first DONE after {delay_us:.3f} us, codes {' '.join(map(str, codes))}, "
+              f"first DONE after {(dones[0] - release) * 1e6:.3f} us, codes {' '.join(map(str, codes))}, "
               f"ideal {ideal_code(level)}")
         print(f"first_code_{index} = {first}")
         print(f"later_code_{index} = {later}")
-        worst = max(worst, delay_us)
-        if len(set(codes[1:])) > 1:
-            print(f"wake-up {index}: the later codes disagree, so the first code cannot be judged")
+        valid = first_valid(codes)
+        if valid is None:
+            print(f"wake-up {index}: no conversion before the last gives the later code")
             wrong.append(index)
-        elif first != later:
-            print(f"wake-up {index}: the first code differs from the later code")
+        elif len(set(codes[valid:])) > 1:
+            print(f"wake-up {index}: the codes after conversion {valid + 1} disagree, so no code can be judged")
             wrong.append(index)
+        else:
+            delay_us = (dones[valid] - release) * 1e6
+            print(f"wake-up {index}: conversion {valid + 1} is the first valid one, DONE {delay_us:.3f} us "
+                  "after the release")
+            worst = max(worst, delay_us)
 
-    # Worst time, or a failing one when a first code is wrong
+    # Worst time, or a failing one when a wake-up has no valid code
     if wrong:
-        print(f"no valid first code in wake-up {', '.join(map(str, wrong))}, "
+        print(f"no valid code in wake-up {', '.join(map(str, wrong))}, "
               f"so the figure is set to {FAILED_US:.0f} us")
         worst = FAILED_US
     print(f"first_valid_us = {worst:.4f}")

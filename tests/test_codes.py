@@ -14,10 +14,15 @@ HIGH = 1.8
 NAMES = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(7, -1, -1)]
 
 
-def write_run(path, levels, results, period=1.2e-6, step=1e-9):
-    """A fake run: each conversion samples at 250 ns and raises DONE at 1150 ns."""
+def write_run(path, levels, results, period=1.2e-6, step=1e-9, held=None):
+    """A fake run: each conversion samples at 250 ns and raises DONE at 1150 ns.
+
+    With held values, the holder of each code carries its value over the last cycle before
+    DONE, the other side sits one step away, and both are reloaded to 0.8 V at DONE.
+    """
     time = np.arange(0, period * len(levels) + 50e-9, step)
-    waves = {name: np.zeros_like(time) for name in NAMES}
+    names = NAMES + (["a", "b"] if held is not None else [])
+    waves = {name: np.zeros_like(time) for name in names}
     for index, (level, code) in enumerate(zip(levels, results)):
         start = index * period
         inside = (time >= start) & (time < start + period)
@@ -26,10 +31,33 @@ def write_run(path, levels, results, period=1.2e-6, step=1e-9):
         waves["done"][(time >= start + 1150e-9) & (time < start + 1250e-9)] = HIGH
         for bit in range(8):
             waves[f"code{bit}"][time >= start + 1150e-9] = HIGH * ((code >> bit) & 1)
+        if held is not None:
+            holder, other = ("a", "b") if (8 - bin(code).count("1")) % 2 == 0 else ("b", "a")
+            waves[holder][inside] = 0.3
+            waves[other][inside] = 0.3
+            last = inside & (time >= start + 1050e-9) & (time < start + 1150e-9)
+            waves[holder][last] = held[index]
+            waves[other][last] = held[index] * (1.0182 if code & 1 else 1 / 1.0182)
+            waves[holder][inside & (time >= start + 1150e-9)] = 0.8
+            waves[other][inside & (time >= start + 1150e-9)] = 0.8
     columns = []
-    for name in NAMES:
+    for name in names:
         columns += [time, waves[name]]
     np.savetxt(path, np.column_stack(columns))
+
+
+def held_level(code, offset=0.0):
+    """Value held for a code by an ideal cell, moved by an offset in LSB."""
+    return 0.8 * 1.0182 ** (code - 255.5 + offset)
+
+
+def figures(out):
+    printed = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            printed[name] = float(value)
+    return printed
 
 
 def test_ideal_law_known_points():
@@ -119,3 +147,65 @@ def test_levels_outside_the_range(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "code_above_range = 254" in out
     assert "code_below_range = 3" in out
+
+
+def test_held_value_on_either_holder(tmp_path, capsys):
+    print("checking the held value of a code kept on B and of one kept on A")
+    path = tmp_path / "run.txt"
+    held = [held_level(230, 0.1), held_level(180, -0.2)]
+    write_run(path, [0.5, 0.2], [230, 180], held=held)
+    codes.main([str(path), "--expect", "2", "--high", str(HIGH), "--held"])
+    out = capsys.readouterr().out
+    assert "code 230  held on B" in out
+    assert "code 180  held on A" in out
+    printed = figures(out)
+    assert printed["held_mv_last"] == pytest.approx(held[1] * 1e3, abs=1e-3)
+    assert printed["held_sum_mv"] == pytest.approx(sum(held) * 1e3, abs=1e-3)
+
+
+def test_held_last_follows_the_order(tmp_path, capsys):
+    print("checking that the last held value is the last conversion's, in both orders")
+    path = tmp_path / "run.txt"
+    for levels, results in (([0.5, 0.2], [230, 179]), ([0.2, 0.5], [179, 230])):
+        held = [held_level(code) for code in results]
+        write_run(path, levels, results, held=held)
+        codes.main([str(path), "--expect", "2", "--high", str(HIGH), "--held"])
+        printed = figures(capsys.readouterr().out)
+        assert printed["held_mv_last"] == pytest.approx(held[-1] * 1e3, abs=1e-3)
+        assert printed["held_sum_mv"] == pytest.approx(sum(held) * 1e3, abs=1e-3)
+
+
+def test_held_sum_counts_the_range_only(tmp_path, capsys):
+    print("checking that the held sum leaves out 0.9 V and 5 mV")
+    path = tmp_path / "run.txt"
+    held = [held_level(255), held_level(230), held_level(0)]
+    write_run(path, [0.9, 0.5, 0.005], [255, 230, 0], held=held)
+    codes.main([str(path), "--expect", "3", "--high", str(HIGH), "--held"])
+    printed = figures(capsys.readouterr().out)
+    assert printed["held_sum_mv"] == pytest.approx(held[1] * 1e3, abs=1e-3)
+    assert printed["held_mv_last"] == pytest.approx(held[2] * 1e3, abs=1e-4)
+
+
+def test_held_without_range_fails(tmp_path):
+    print("checking that held values outside the range alone fail")
+    path = tmp_path / "run.txt"
+    write_run(path, [0.9, 0.005], [255, 0], held=[held_level(255), held_level(0)])
+    with pytest.raises(SystemExit):
+        codes.main([str(path), "--expect", "2", "--high", str(HIGH), "--held"])
+
+
+def test_held_needs_the_holder_columns(tmp_path, capsys):
+    print("checking that --held refuses a file without A and B, and the plain call still reads it")
+    path = tmp_path / "run.txt"
+    write_run(path, [0.5, 0.2], [230, 180])
+    with pytest.raises(ValueError):
+        codes.main([str(path), "--expect", "2", "--high", str(HIGH), "--held"])
+    capsys.readouterr()
+    codes.main([str(path), "--expect", "2", "--high", str(HIGH)])
+    printed = figures(capsys.readouterr().out)
+    assert "held_mv_last" not in printed
+    assert printed["conversions"] == 2
+    held = tmp_path / "held.txt"
+    write_run(held, [0.5, 0.2], [230, 180], held=[held_level(230), held_level(180)])
+    with pytest.raises(ValueError):
+        codes.main([str(held), "--expect", "2", "--high", str(HIGH)])

@@ -85,9 +85,43 @@ def test_first_code_against_later(tmp_path, capsys):
                                               (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
     wake.main([str(path)])
     printed = figures(capsys)
-    assert printed["first_valid_us"] == wake.FAILED_US
+    assert printed["first_valid_us"] == pytest.approx(2.95, abs=0.003)
     assert printed["first_code_1"] == 15
     assert printed["later_code_1"] == 29
+
+
+def test_first_valid_conversion_in_both_orders(tmp_path, capsys):
+    print("checking the worst first valid conversion whichever wake-up carries it")
+    cases = [([15, 29, 29], [230], (2, 1), 2.95),
+             ([1], [229, 230, 230], (1, 2), 2.95),
+             ([1], [230], (1, 1), 1.75)]
+    for codes_low, codes_high, firsts, worst in cases:
+        path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes_low),
+                                                  (0.5, 5.0e-6, 5.5e-6, 1.75e-6, codes_high)], conversions=3)
+        wake.main([str(path)])
+        out = capsys.readouterr().out
+        for index, first in enumerate(firsts, 1):
+            assert f"wake-up {index}: conversion {first} is the first valid one" in out
+        assert float(out.split("first_valid_us = ")[1]) == pytest.approx(worst, abs=0.003)
+
+
+def test_code_settling_late(tmp_path, capsys):
+    print("checking a code that settles in the third of four conversions")
+    path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, [5, 7, 1, 1]),
+                                              (0.5, 6.0e-6, 6.5e-6, 1.75e-6, [230])], conversions=4)
+    wake.main([str(path)])
+    out = capsys.readouterr().out
+    assert "wake-up 1: conversion 3 is the first valid one" in out
+    assert float(out.split("first_valid_us = ")[1]) == pytest.approx(4.15, abs=0.003)
+
+
+def test_code_flipping_back_fails(tmp_path, capsys):
+    print("checking that a code leaving the later code again fails")
+    for codes in ([1, 4, 1, 1], [5, 1, 4, 1], [5, 1, 1, 4]):
+        path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes),
+                                                  (0.5, 6.0e-6, 6.5e-6, 1.75e-6, [230])], conversions=4)
+        wake.main([str(path)])
+        assert figures(capsys)["first_valid_us"] == wake.FAILED_US
 
 
 def test_time_counts_from_release(tmp_path, capsys):

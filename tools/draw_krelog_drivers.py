@@ -17,16 +17,14 @@ BITS = list(range(7, -1, -1))
 
 def inverter(sheet, name, source, out, strength=1, note=""):
     """Inverter with the widths of the kit's inv_1 per unit of strength, one device a side."""
-    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", round(0.65 * strength, 2), fingers=strength,
-        series=False, note=note)
-    mos(sheet, "ph", f"{name}P", out, source, "VDDD", "VDDD", round(1.0 * strength, 2), fingers=strength,
-        series=False)
+    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", round(0.65 * strength, 2), fingers=strength, note=note)
+    mos(sheet, "ph", f"{name}P", out, source, "VDDD", "VDDD", round(1.0 * strength, 2), fingers=strength)
 
 
 def tap_inverter(sheet, name, source, out, note="threshold near mid-supply, so both edges match"):
     """Inverter of the delay line, strong enough that the poly resistor sets the stage delay."""
-    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", 1.0, series=False, note=note)
-    mos(sheet, "p", f"{name}P", out, source, "VDDD", "VDDD", 2.5, series=False)
+    mos(sheet, "n", f"{name}N", out, source, "VSSD", "VSSD", 1.0, note=note)
+    mos(sheet, "p", f"{name}P", out, source, "VDDD", "VDDD", 2.5)
 
 
 def pair(sheet, name, enable, strength=1, note=""):

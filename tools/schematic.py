@@ -83,14 +83,14 @@ class Schematic:
 
 # kit device helpers
 
-def mos(sheet, kind, name, drain, gate, source, body, width, length=0.15, mult=1, fingers=1, series=True, note=""):
+def mos(sheet, kind, name, drain, gate, source, body, width, length=0.15, mult=1, fingers=1, note=""):
     model = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt",
              "ph": "pfet_01v8_hvt"}[kind]
     symbol = f"sky130_fd_pr/{model}.sym"
     params = (f"L={length} W={width} nf={fingers} mult={mult} model={model} spiceprefix=X "
               "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
               "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-              + ("nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" " if series else "nrd=0 nrs=0 ") + "sa=0 sb=0 sd=0")
+              "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
     sheet.device(symbol, name, {"D": drain, "G": gate, "S": source, "B": body}, params, note)
 
 
