@@ -13,7 +13,7 @@ LOGIC_RTL := rtl/krelog_seq.sv rtl/krelog_phases.sv rtl/krelog_logic.sv
 GENERATED := krelog_cell krelog_drivers krelog_follower krelog_negrail krelog_preamp krelog_sampler
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic schematics-check test convert clean
+.PHONY: all netlists logic schematics-check test convert speed clean
 
 all: netlists logic seq-synth
 
@@ -57,9 +57,16 @@ test: all schematics-check
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# convert sixteen levels at the typical corner and print the codes
+# convert sixteen levels once at the typical corner and print the codes
 convert: all
-	signoff sim signoff/krelog.toml conv16 --corner tt
+	signoff sim signoff/krelog.toml conv16 --corner tt --samples 0
+
+# cost of three levels against a tight reference at the typical corner
+SPEED_RUNS := build/speed/spec
+
+speed: all
+	signoff sim signoff/krelog.toml speed speed_ref --corner tt --out build/speed
+	python3 measure/speed.py $(SPEED_RUNS)/speed/tt $(SPEED_RUNS)/speed_ref/tt
 
 clean:
 	rm -rf build

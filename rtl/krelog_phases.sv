@@ -115,13 +115,13 @@ module krelog_phases (
     assign EN_HV   = (LOAD & ~(~load_before & CLK & ~d5)) | (load_before & ~LOAD & CLK & ~d3);
     assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
-    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half
+    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half, both storage nodes while parked
     // The output is reset only once the follower input has settled on the target.
     // A follower forced off its operating point no longer bootstraps its input
     // pair, and an input switch closing then shares the pair's gate charge with
     // the held node.
-    assign EN_RA_B = ~(RSTA & ~d7);
-    assign EN_RB_B = ~(RSTB & ~d7);
+    assign EN_RA_B = ~((RSTA & ~d7) | PARK);
+    assign EN_RB_B = ~((RSTB & ~d7) | PARK);
     assign EN_RF_B = ~(RSTFL & ~CLK & ~d9 & d13);
 
     // Copy: wide switch opens with the decision's end, last switch 6 ns later
@@ -140,8 +140,12 @@ module krelog_phases (
     assign EN_BS_B     = bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0};
 
     // Top plates change only while their node is reset or loaded
-    assign EN_TA = ATA;
-    assign EN_TB = ATB;
+    // While parked every ratio capacitor is attached and both storage nodes are
+    // reset, so no plate floats with an unknown charge into the first load. A
+    // charge left on Cr_128 sends its top plate above VREF when the load lifts
+    // the bottom plate, where the load switches barely conduct at ss and -40 C.
+    assign EN_TA = ATA | {7{PARK}};
+    assign EN_TB = ATB | {8{PARK}};
 
     // Follower input: in the high half the old switch opens at 3 ns and the new one
     // closes at 5 ns; in the low half they wait for the last copy switch and move
