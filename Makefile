@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists logic schematics-check test convert speed clean
 
-all: netlists logic seq-synth
+all: netlists logic seq-synth logic-synth
 
 logic: build/logic/krelog_logic_cosim.vvp
 

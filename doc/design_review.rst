@@ -117,3 +117,46 @@ onwards came from a second reading of the plan and from the first simulations of
      - The sampler bench measures droop over 900 ns with the input stepped after sampling; the model is to take
        it as a parameter.
      - sampler ``droop_uv``, wide_range (pending)
+   * - DR-16
+     - 8 mV at tt: the pump carries the whole output-stage bias (80 uA, 117 uA drawn from VDDA), and its P
+       phase came from a gated delay line, so it never ran in the converter. The sink into VSSA is in triode
+       for every held value below 0.2 V.
+     - fatal
+     - Not fixed yet. The pump phases left the phase decoder with the K delay line and are to return decoded
+       from the clock in every cycle, with the output bias set by the phase margin alone.
+     - negrail (stretch row ``pump_rail``), inject and wake at 8 mV (pending)
+   * - DR-17
+     - 8 mV at tt: the preamp's offset storage ended while F was still 2.3 mV above VS, so about 16 LSB of
+       threshold was stored.
+     - fatal
+     - Not fixed yet: the rail ready before the first auto-zero and offset storage ending after F settles.
+     - wake and inject at 8 mV (pending)
+   * - DR-18
+     - One sixteen-level run cost 45.6 CPU minutes at tt, 80 % of it in the drivers, so five transistor rows
+       were left out of CI.
+     - serious
+     - One delay line of seven single-inverter taps times both halves and never returns near the decision,
+       the gate buffers are own transistors at two per gate line, and the benches integrate with the
+       trapezoidal rule, checked against a reference at a tight charge tolerance. The drivers remain near
+       two thirds of a run's cost because the cell has 86 gate lines.
+     - ``make speed`` (three levels against the reference), rusage of every conv16 run, CI wall time
+   * - DR-19
+     - PD released at 8 mV: an unregulated pump that sits at -0.3 V through its own output resistance cannot
+       both start within 220 ns and keep its ripple near 30 mV.
+     - fatal
+     - Not fixed yet: the rail is to be regulated, or pumped well below -0.3 V and clamped.
+     - wake at 8 mV, negrail with the follower as load (pending)
+   * - DR-20
+     - 8 mV at tt: a pump transfer at the falling edge steps VNEG by 60 mV and leaves 60 to 70 uV on F when
+       the last copy switch opens.
+     - serious
+     - Not fixed yet: transfers are to start at least 5 ns after the rising edge and end at least 30 ns before
+       the falling edge.
+     - inject at 8 mV (pending)
+   * - DR-21
+     - A 60 degree margin at 40 MHz into 3.2 pF needs about 40 uA per output device at ss_cold and 59 uA at
+       tt, so the pump draws about 86 uA; the run bound held only at tt.
+     - minor
+     - Pump budget 90 uA and the active current measured on transistors; the run bound is checked at every
+       corner.
+     - running, rusage of every conv16 run
