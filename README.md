@@ -21,8 +21,8 @@ code is floor(N + 1/2).
                         |                        | krelog_seq (RTL)         |--> CODE[7:0] DONE READY
         +---------------+-----------+            | krelog_phases (RTL)      |
         |  krelog_cell              |            +--------------------------+
-        |  A, B: Cs = 53.75 units   |               ^ DP DN Q     | enables  ^ delay taps
-        |  Cr: 494 117 42 18 8 1/3  |<--gates-- [krelog_drivers: taps and gate buffers]
+        |  A, B: Cs = 53.75 units   |               ^ DP DN Q     | GO, enables  ^ D3 ... D13
+        |  Cr: 494 117 42 18 8 1/3  |<--gates-- [krelog_drivers: delay line and gate buffers]
         |      4 2 1 units, 53 fF   |
         +----FIN--------F-----------+
               |         ^
@@ -41,7 +41,7 @@ code is floor(N + 1/2).
 | krelog_latch | xschem | StrongARM latch with return-to-zero outputs and an SR stage |
 | krelog_bias | xschem | Beta-multiplier bias with start-up and power-down |
 | krelog_negrail | xschem | Charge pump for the follower's sinking rail (not yet used in the top) |
-| krelog_drivers | xschem | Delay taps and gate buffers of every switch |
+| krelog_drivers | xschem | Delay line of seven taps and the gate buffer of every switch |
 | krelog_analog | SPICE | Analog top of the blocks above |
 | krelog_seq, krelog_phases | SystemVerilog | Conversion and wake-up sequencer, and the decoder of switch phases |
 
@@ -96,19 +96,60 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy and pytest, and `sign
 command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
-Convert sixteen levels from 200 mV to 0.8 V at the typical corner and print the codes (about 45 CPU minutes):
+Convert sixteen levels from 200 mV to 0.8 V once at the typical corner and print the codes (about 16 CPU
+minutes):
 
 ```
 make convert
 ```
 
-The codes of each level are in `build/signoff/krelog.sim.conv16/spec/conv16/tt/post.log`.
+The codes and held values of each level are in `build/signoff/krelog.sim.conv16/spec/conv16/tt/post.log`.
+
+Compare the cost and the decisions of three levels against a reference at a tight charge tolerance (about 4 and
+8 CPU minutes, the two runs side by side):
+
+```
+make speed
+```
 
 Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
 ```
 make test
 ```
+
+## Simulation cost
+
+Every whole-converter row runs in CI, so the cost of one run sets CI's time. Most of that cost is in the switch
+drivers and the cell's switches, and each change to them was checked on the `speed` bench: three levels (0.2 V,
+0.8 V and 0.45 V, 4.4 us) at tt, against `speed_ref`, the same deck with gear integration and a charge
+tolerance of 1e-15. A change is kept when every code equals the reference's and no decision voltage (F - VS at
+a rising latch edge, in LSB of its level) moves by more than about 0.03 LSB, because a charge error of 0.05 LSB
+at 0.45 V is several LSB at 8 mV.
+
+| Drivers and options | CPU s | Time points | Iterations | Codes | Worst decision change |
+| --- | --- | --- | --- | --- | --- |
+| First cut, gear | 480 | 26,507 | 104,924 | equal | 0.015 LSB |
+| First cut, trapezoidal | 395 | 19,789 | 84,608 | equal | 0.033 LSB |
+| First cut, gear with device bypass | 310 | 26,551 | 105,023 | one differs | 0.165 LSB, rejected |
+| First cut, reference | 804 | 49,015 | 168,886 | | |
+| One delay line, gear | 265 | 24,301 | 88,127 | equal | 0.012 LSB |
+| One delay line, trapezoidal | 204 | 18,186 | 70,531 | equal | 0.026 LSB |
+| One delay line, reference | 418 | 43,414 | 142,890 | | |
+| One delay line and parked attach, trapezoidal (`make speed`, commit 6e89050) | 234 | 18,223 | 70,558 | equal | 0.033 LSB |
+| One delay line and parked attach, reference (the same run) | 442 | 43,610 | 143,511 | | |
+| Ideal gate buffers and taps, for attribution only | 49 | 14,114 | 52,140 | | |
+
+Each row is one `signoff sim` run at tt on this machine. The time points and iterations repeat exactly, but
+the CPU seconds of identical runs differ by up to 10 %, and more when other simulations share the cores (the
+`make speed` rows ran beside six others). Leaving out the diffusion resistance of the driver transistors was
+also tried and gave no change beyond that spread over three runs of each, so it was not kept.
+
+The drivers now cost about three quarters of a run (the ideal-driver row against the trapezoidal one-delay-line
+rows), because their 190 transistors drive the cell's 86 gate lines and a device costs more in the whole
+converter than on its own. One sixteen-level run took 938 CPU seconds at tt, 952 at ss_cold and 947 at
+ff_hot (`signoff sim`, commit 08418c1, beside five other simulations), against 2739 at tt before, so it still
+misses the bound of 15 CPU minutes, and the drivers take about 11 of those minutes against a budget of 6.
 
 ## Documents
 
