@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "measure"))
 import codes  # noqa: E402
+from printed import figures  # noqa: E402
 
 HIGH = 1.8
 NAMES = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(7, -1, -1)]
@@ -49,15 +50,6 @@ def write_run(path, levels, results, period=1.2e-6, step=1e-9, held=None):
 def held_level(code, offset=0.0):
     """Value held for a code by an ideal cell, moved by an offset in LSB."""
     return 0.8 * 1.0182 ** (code - 255.5 + offset)
-
-
-def figures(out):
-    printed = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            printed[name] = float(value)
-    return printed
 
 
 def test_ideal_law_known_points():

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "measure"))
 import trials  # noqa: E402
+from printed import figures  # noqa: E402
 
 HIGH = 1.8
 ALPHA = 1.0182
@@ -76,15 +77,6 @@ def worst(path):
     return max(abs(result.error) for result in found(path))
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            printed[name] = float(value)
-    return printed
-
-
 def test_ideal_cell_has_no_error(tmp_path):
     print("checking an ideal conversion at 200 mV")
     results = found(fake_run(tmp_path / "run.txt", [0.2]))
@@ -136,7 +128,7 @@ def test_figures_split_share_and_drift(tmp_path, capsys):
     print("checking the three figures of a run with a share error and a drift")
     path = fake_run(tmp_path / "run.txt", [0.2], [{4: 0.05}], [{3: 0.12}])
     trials.main([str(path), "--expect", "1", "--high", str(HIGH)])
-    printed = figures(capsys)
+    printed = figures(capsys.readouterr().out)
     assert printed["trials"] == 8
     assert printed["drift_lsb"] == pytest.approx(0.12, abs=1e-3)
     assert printed["share_err_lsb"] == pytest.approx(0.05, abs=1e-3)
@@ -152,7 +144,7 @@ def test_worst_conversion_in_both_orders(tmp_path, capsys):
         drifts = [{3: -0.02}, {1: 0.07}][::1 - 2 * order]
         fake_run(path, levels, errors, drifts)
         trials.main([str(path), "--expect", "2", "--high", str(HIGH)])
-        printed = figures(capsys)
+        printed = figures(capsys.readouterr().out)
         assert printed["share_err_lsb"] == pytest.approx(0.15, abs=1e-3)
         assert printed["drift_lsb"] == pytest.approx(0.07, abs=1e-3)
         assert printed["trial_err_lsb"] == pytest.approx(0.15, abs=1e-3)
@@ -167,7 +159,7 @@ def test_levels_outside_the_range_are_not_counted(tmp_path, capsys):
         drifts = [{8: 0.01}, {}, {4: 0.06}, {5: outside}, {}]
         fake_run(path, levels, errors, drifts)
         trials.main([str(path), "--expect", "3", "--high", str(HIGH)])
-        printed = figures(capsys)
+        printed = figures(capsys.readouterr().out)
         assert printed["trials"] == 24
         assert printed["trial_err_lsb"] == pytest.approx(0.06, abs=1e-3)
         assert printed["share_err_lsb"] == pytest.approx(0.04, abs=1e-3)

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "measure"))
 import wake  # noqa: E402
+from printed import figures  # noqa: E402
 
 HIGH = 1.8
 NAMES = ["vin", "pd", "smp", "done"] + [f"code{bit}" for bit in range(7, -1, -1)]
@@ -40,22 +41,13 @@ def write_run(path, wakeups, conversions=2):
     return path
 
 
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            printed[name] = float(value)
-    return printed
-
-
 def test_worst_time_either_order(tmp_path, capsys):
     print("checking the worse of two wake-up times in both orders")
     for first_delay, second_delay in ((1.75e-6, 1.81e-6), (1.81e-6, 1.75e-6)):
         path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, first_delay, [1]),
                                                   (0.5, 4.0e-6, 4.5e-6, second_delay, [230])])
         wake.main([str(path)])
-        printed = figures(capsys)
+        printed = figures(capsys.readouterr().out)
         assert printed["first_valid_us"] == pytest.approx(1.81, abs=0.003)
         assert printed["first_code_1"] == 1
         assert printed["later_code_2"] == 230
@@ -67,7 +59,7 @@ def test_wrong_first_code_fails(tmp_path, capsys):
         path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes_low),
                                                   (0.5, 4.0e-6, 4.5e-6, 1.75e-6, codes_high)])
         wake.main([str(path)])
-        assert figures(capsys)["first_valid_us"] == wake.FAILED_US
+        assert figures(capsys.readouterr().out)["first_valid_us"] == wake.FAILED_US
 
 
 def test_first_code_against_later(tmp_path, capsys):
@@ -75,16 +67,16 @@ def test_first_code_against_later(tmp_path, capsys):
     path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, [1, 1, 1]),
                                               (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
     wake.main([str(path)])
-    assert figures(capsys)["first_valid_us"] == pytest.approx(1.75, abs=0.003)
+    assert figures(capsys.readouterr().out)["first_valid_us"] == pytest.approx(1.75, abs=0.003)
     for codes in ([0, 3, 0], [0, 0, 3]):
         path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes),
                                                   (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
         wake.main([str(path)])
-        assert figures(capsys)["first_valid_us"] == wake.FAILED_US
+        assert figures(capsys.readouterr().out)["first_valid_us"] == wake.FAILED_US
     path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, [15, 29, 29]),
                                               (0.5, 5.0e-6, 5.5e-6, 1.75e-6, [230])], conversions=3)
     wake.main([str(path)])
-    printed = figures(capsys)
+    printed = figures(capsys.readouterr().out)
     assert printed["first_valid_us"] == pytest.approx(2.95, abs=0.003)
     assert printed["first_code_1"] == 15
     assert printed["later_code_1"] == 29
@@ -121,7 +113,7 @@ def test_code_flipping_back_fails(tmp_path, capsys):
         path = write_run(tmp_path / "wake.txt", [(8e-3, 0, 237e-9, 1.75e-6, codes),
                                                   (0.5, 6.0e-6, 6.5e-6, 1.75e-6, [230])], conversions=4)
         wake.main([str(path)])
-        assert figures(capsys)["first_valid_us"] == wake.FAILED_US
+        assert figures(capsys.readouterr().out)["first_valid_us"] == wake.FAILED_US
 
 
 def test_time_counts_from_release(tmp_path, capsys):
@@ -129,7 +121,7 @@ def test_time_counts_from_release(tmp_path, capsys):
     path = write_run(tmp_path / "wake.txt", [(8e-3, 100e-9, 600e-9, 1.5e-6, [1]),
                                               (0.5, 4.0e-6, 4.5e-6, 1.2e-6, [230])])
     wake.main([str(path)])
-    assert figures(capsys)["first_valid_us"] == pytest.approx(1.5, abs=0.003)
+    assert figures(capsys.readouterr().out)["first_valid_us"] == pytest.approx(1.5, abs=0.003)
 
 
 def test_one_conversion_after_release_fails(tmp_path):
