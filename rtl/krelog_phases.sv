@@ -115,7 +115,8 @@ module krelog_phases (
     assign EN_HV   = (LOAD & ~(~load_before & CLK & ~d5)) | (load_before & ~LOAD & CLK & ~d3);
     assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
-    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half, both storage nodes while parked
+    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half,
+    // both storage nodes while parked
     // The output is reset only once the follower input has settled on the target.
     // A follower forced off its operating point no longer bootstraps its input
     // pair, and an input switch closing then shares the pair's gate charge with
