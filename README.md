@@ -50,44 +50,51 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 
 ## Results
 
-Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `make test` on a clean
-clone of the project (commit a92ac41, 20 December 2026) unless the row says otherwise. Each run of the sixteen-level
-bench took about 45 CPU minutes. The table lists every row of the specification; the reasons for each open row are
-in `signoff/pending`.
+Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `.ci/run` on a clean
+clone of the project (commit c204d82, 21 December 2026, 40 minutes of wall time on eight cores) unless the row
+says otherwise. The table lists every row of the specification and the project's own design targets; the
+reasons for each open row are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 | --- | --- | --- | --- | --- | --- |
-| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.25 | 2.12 | 1.50 | met at tt, open at ss_cold |
-| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.25 in every sample | | | open (no analog figure beside the codes) |
-| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 39.6 | 55.8 | 6.2 | open |
+| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.25 | 2.12 | 1.25 | met at tt and ff_hot, open at ss_cold |
+| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.25 in every sample | | | met |
+| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 5.70 | 44.5 | 8.07 | open |
 | follower_stability: worst phase margin | 60 deg min | 68.4 | 72.3 | 56.9 | open at ff_hot |
 | bias_startup: start-up after PD release or supply ramp | 500 ns | 170 | 173 | 163 | met |
 | follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 290 | 44 | 536 | open at ss_cold |
 | preamp_headroom | 50 mV min | 325 | 100 | 549 | met |
-| parked: VDDA current, PD high, clock stopped | 1 uA | 0.003 | 0.001 | 0.72 | met (checked with `signoff sim` at each corner after the CI run) |
-| wake_up: PD release to the first valid conversion | 2 us | 1.76 us, first code at 8 mV wrong | | | open, run by hand |
-| running: active current at 10 MHz | 400 uA | 320 | | | open, run by hand on the design before the delay lines were gated |
-| wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, run by hand |
-| model_agreement: model against transistor codes | 1 LSB | 2 | | | open, run by hand |
+| parked: VDDA current, PD high, clock stopped | 1 uA | 0.003 | 0.001 | 0.72 | met |
+| wake_up: PD release to the first valid conversion | 2 us | 2.96 | 1.76 | none valid at 8 mV | open at tt and ff_hot |
+| running: active current at 10 MHz | 400 uA | 312 | | | met |
+| wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, hand run on the first-cut drivers |
+| model_agreement: model against transistor codes | 1 LSB | 2 | | | open, hand run on the first-cut drivers |
 | sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
 | sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
-| wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, run by hand |
-| copy_settle (project goal): follower copy into the trial-2 load | 38 ns | 61 | 100 | 97 | open |
-| follower_gain_8mv (project goal): loop gain at 8 mV output | 60 dB min | 58 | 66 | 30 | open |
-| sampler_pedestal (project goal): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open (`signoff sim` after the CI run) |
-| trial_error (project goal): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 39.6 | 55.8 | 6.2 | open |
-| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 15 | 255, 0 | 255, 31 | open below the range |
-| wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, run by hand |
+| wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first-cut drivers |
+| wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first-cut drivers |
+| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 61 | 100 | 97 | open |
+| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 58 | 66 | 30 | open |
+| sampler_pedestal (project target): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open |
+| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 5.70 | 44.5 | 8.07 | open |
+| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 7 | 255, 0 | 255, 8 | open below the range |
+| latch_resolve (design target): latch decision on 1 mV | 3 ns | 0.74 | 0.97 | 0.62 | printed |
+| comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | printed |
+| pump_rail (design target): pump output on its own bench | -0.25 V max | -0.58 | -0.47 | -0.54 | printed |
+| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | printed, `signoff sim` runs of commit f511af7 |
 
-The sixteen codes at tt are 179, 184, 190, 195, 200, 205, 210, 215, 221, 226, 231, 236, 241, 247, 252 and 255 for
-levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 184, 189, 195, 200, 205, 210, 215, 220,
-225, 230, 236, 241, 246, 251 and 255).
+The sixteen codes at tt and at ff_hot are 179, 184, 190, 195, 200, 205, 210, 215, 221, 226, 231, 236, 241, 247,
+252 and 255 for levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 184, 189, 195, 200,
+205, 210, 215, 220, 225, 230, 236, 241, 246, 251 and 255). Each mismatch sample prints the sum of its sixteen
+held values beside the codes, and these sums spread from 6986 mV to 7012 mV over the eight samples.
 
-Figures marked "run by hand" come from single runs of the benches in `benches/` by the make targets
-`model-bench`, `model-agreement` and `logic-synth` or by `signoff sim`, on the schematics of the same day; they
-are not part of CI because each costs 20 to 65 CPU minutes a corner.
+The follower's stability, gain and settling figures come from its own bench, which runs on an ideal -0.3 V rail
+with the auto-zero capacitors floating, so they are design targets rather than figures of the converter, which
+has no rail yet. The comparator and the pump are likewise measured on their own benches with ideal gate edges
+or clocks. Figures marked "hand run" come from single runs of the benches in `benches/model` by the make
+targets `model-bench` and `model-agreement` on the first-cut drivers; they are not part of CI yet.
 
 ## Using it
 
@@ -149,7 +156,9 @@ The drivers now cost about three quarters of a run (the ideal-driver row against
 rows), because their 190 transistors drive the cell's 86 gate lines and a device costs more in the whole
 converter than on its own. One sixteen-level run took 938 CPU seconds at tt, 952 at ss_cold and 947 at
 ff_hot (`signoff sim`, commit 08418c1, beside five other simulations), against 2739 at tt before, so it still
-misses the bound of 15 CPU minutes, and the drivers take about 11 of those minutes against a budget of 6.
+misses the bound of 15 CPU minutes, and the drivers take about 11 of those minutes against a budget of 6. In the
+clean-clone run, where the eleven sixteen-level runs shared the eight cores with each other, each took 1141 to
+1185 CPU seconds and 90,890 to 94,502 time points, and the whole run took 40 minutes of wall time.
 
 ## Documents
 
