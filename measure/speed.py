@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from codes import conversions, edges, read_wrdata
+from codes import ALPHA, CODE_BITS, conversions, edges, read_wrdata
 
-ALPHA = 1.0182
-CODE_NAMES = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(7, -1, -1)]
+CODE_NAMES = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
 DECISION_NAMES = ["f", "vs", "latch", "clk"]
 USAGE = {"trantime": r"Transient analysis time = (\S+)",
          "tranpoints": r"Transient timepoints = (\S+)",
