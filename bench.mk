@@ -2,7 +2,7 @@
 
 BENCH_BUILD := build/bench
 BENCH_RTL   := rtl/krelog_seq.sv rtl/krelog_phases.sv rtl/krelog_logic.sv
-BENCH_PORTS := CLK RST_N PD START DP DN Q TAPS CODE DONE READY GO EN
+BENCH_PORTS := CLK RST_N PD START DP DN Q TAPS CODE DONE READY GO EN PUMP
 BENCH_LIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCH_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

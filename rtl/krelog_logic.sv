@@ -15,7 +15,8 @@ module krelog_logic (
     output logic        DONE,
     output logic        READY,
     output logic        GO,
-    output logic [48:0] EN
+    output logic [48:0] EN,
+    output logic [1:0]  PUMP
 );
 
     logic       smp, load, az, os, finv, fina, finb, copya, copyb, rsta, rstb, rstfh, rstfl, len;
@@ -44,7 +45,7 @@ module krelog_logic (
         .EN_TB(EN[39:32]), .EN_TA(EN[31:25]), .EN_BF(EN[24:17]),
         .EN_SAMP(EN[16]), .EN_BOT(EN[15]), .EN_AZ(EN[14]), .EN_OS(EN[13]),
         .EN_HS_B(EN[12]), .EN_RA_B(EN[11]), .EN_RB_B(EN[10]), .EN_RF_B(EN[9]), .EN_BS_B(EN[8:1]),
-        .LATCH_B(EN[0])
+        .LATCH_B(EN[0]), .PUMP_P(PUMP[1]), .PUMP_N(PUMP[0])
     );
 
 endmodule

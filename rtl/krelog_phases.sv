@@ -56,7 +56,10 @@ module krelog_phases (
     output logic       EN_RB_B,
     output logic       EN_RF_B,
     output logic [7:0] EN_BS_B,
-    output logic       LATCH_B
+    output logic       LATCH_B,
+    // negative rail pump phases
+    output logic       PUMP_P,
+    output logic       PUMP_N
 );
 
     // Values before the last edge
@@ -176,5 +179,21 @@ module krelog_phases (
 
     // Latch clock
     assign LATCH_B = ~(CLK & LEN);
+
+    // Pump phases: one toggle at every rising edge while awake, from the clock and
+    // not from the gated delay line, so the rail is pumped in every cycle. The pump
+    // delays its own transfer into the early high half, away from the copy-switch
+    // openings at the falling edge.
+    logic pump_toggle;
+
+    always_ff @(posedge CLK or posedge PARK) begin
+        if (PARK)
+            pump_toggle <= 1'b0;
+        else
+            pump_toggle <= ~pump_toggle;
+    end
+
+    assign PUMP_P = pump_toggle;
+    assign PUMP_N = ~pump_toggle;
 
 endmodule
