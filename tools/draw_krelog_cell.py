@@ -83,6 +83,9 @@ def main(path):
            "wide copy: Ron (Cs + Cr_64) settles trial 2")
         mos(sheet, "n", f"DCW{node}N", node, f"CW{node}_B", node, "VSSA", 5, note="half-size dummies")
         mos(sheet, "p", f"DCW{node}P", node, f"CW{node}", node, "VDDA", 5)
+        mos(sheet, "n", f"DFW{node}N", "F", f"CW{node}_B", "F", "VSSA", 5,
+            note="dummies on F too: a kicked F rings back through the last switch")
+        mos(sheet, "p", f"DFW{node}P", "F", f"CW{node}", "F", "VDDA", 5)
         tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 3, 3,
            "last copy switch: drains the wide switch's charge in 6 ns")
         mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.5, note="half-size dummies")

@@ -40,7 +40,6 @@ def main(path, sizes):
     mos(sheet, "p", "MD5", "PDB", "PD", "VDDA", "VDDA", 0.42, 1)
     mos(sheet, "n", "MD6", "PDB", "PD", "VSSA", "VSSA", 0.42)
     mos(sheet, "p", "MD7", "A", "PDB", "VDDA", "VDDA", 0.42, note="turns the output device off")
-    mos(sheet, "n", "MD8", "NG", "PD", "VNEG", "VNEG", 0.42, note="turns the sink off")
 
     # input pair and tail
     mos(sheet, "n", "MB1", "VBPT", "VBNL", "VSSA", "VSSA", 2, 1, note="10 uA for the tail bias")
@@ -79,8 +78,9 @@ def main(path, sizes):
     # output stage
     mos(sheet, "p", "M15", "F", "A", "VDDA", "VDDA", s["out_w"], s["out_l"], note="output source")
     mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"], note="output sink, p-well on VNEG")
-    mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA")
-    mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1, note="p-well on VNEG")
+    mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA, parked by VBPL")
+    mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1,
+        note="p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail")
     if s["clamp"]:
         # clamp on the output gate
         mos(sheet, "p", "M19", "VCL", "VBPL", "VDDA", "VDDA", 4, 1, note="10 uA for the clamp level")

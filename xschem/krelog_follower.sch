@@ -65,252 +65,246 @@ C {devices/lab_pin.sym} 940 200 0 0 {name=l34 lab=PDB}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l35 lab=VDDA}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l36 lab=VDDA}
 T {turns the output device off} 900 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=MD8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 170 0 1 {name=l37 lab=NG}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l38 lab=PD}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l39 lab=VNEG}
-C {devices/lab_pin.sym} 1460 200 0 1 {name=l40 lab=VNEG}
-T {turns the sink off} 1380 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 170 0 1 {name=l41 lab=VBPT}
-C {devices/lab_pin.sym} 1900 200 0 0 {name=l42 lab=VBNL}
-C {devices/lab_pin.sym} 1940 230 0 1 {name=l43 lab=VSSA}
-C {devices/lab_pin.sym} 1940 200 0 1 {name=l44 lab=VSSA}
-T {10 uA for the tail bias} 1860 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MB2 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l37 lab=VBPT}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l38 lab=VBNL}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l39 lab=VSSA}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l40 lab=VSSA}
+T {10 uA for the tail bias} 1380 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 200 0 0 {name=MB2 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 230 0 1 {name=l41 lab=VBPT}
+C {devices/lab_pin.sym} 1900 200 0 0 {name=l42 lab=VBPT}
+C {devices/lab_pin.sym} 1940 170 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 1940 200 0 1 {name=l44 lab=VDDA}
+T {four times the unit W/L for a low tail Vdsat} 1860 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MD11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l45 lab=VBPT}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l46 lab=VBPT}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l46 lab=PDB}
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l47 lab=VDDA}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l48 lab=VDDA}
-T {four times the unit W/L for a low tail Vdsat} 2340 245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MD11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l49 lab=VBPT}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=PDB}
+T {parks the tail bias} 2340 245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M1 L=1 W=16 nf=1 mult=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l49 lab=TAIL}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=VBPT}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l51 lab=VDDA}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l52 lab=VDDA}
-T {parks the tail bias} -60 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=M1 L=1 W=16 nf=1 mult=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 430 0 1 {name=l53 lab=TAIL}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l54 lab=VBPT}
-C {devices/lab_pin.sym} 500 370 0 1 {name=l55 lab=VDDA}
-C {devices/lab_pin.sym} 500 400 0 1 {name=l56 lab=VDDA}
-T {tail, 30 uA, low Vdsat for the 0.8 V input} 420 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 400 0 0 {name=M2 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l57 lab=FL}
-C {devices/lab_pin.sym} 940 400 0 0 {name=l58 lab=INM}
-C {devices/lab_pin.sym} 980 370 0 1 {name=l59 lab=SL}
+T {tail, 30 uA, low Vdsat for the 0.8 V input} -60 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=M2 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 430 0 1 {name=l53 lab=FL}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l54 lab=INM}
+C {devices/lab_pin.sym} 500 370 0 1 {name=l55 lab=SL}
+C {devices/lab_pin.sym} 500 400 0 1 {name=l56 lab=TAIL}
+T {LVT, body on the tail} 420 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 400 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l57 lab=FR}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l58 lab=FIN}
+C {devices/lab_pin.sym} 980 370 0 1 {name=l59 lab=SR}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l60 lab=TAIL}
-T {LVT, body on the tail} 900 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 400 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 430 0 1 {name=l61 lab=FR}
-C {devices/lab_pin.sym} 1420 400 0 0 {name=l62 lab=FIN}
-C {devices/lab_pin.sym} 1460 370 0 1 {name=l63 lab=SR}
-C {devices/lab_pin.sym} 1460 400 0 1 {name=l64 lab=TAIL}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 400 0 0 {name=R1 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1920 430 0 0 {name=l65 lab=SL}
-C {devices/lab_pin.sym} 1920 370 0 0 {name=l66 lab=TAIL}
-C {devices/lab_pin.sym} 1900 400 0 0 {name=l67 lab=VDDA}
-T {degeneration raises I/gm for slew} 1860 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 400 0 0 {name=R2 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 430 0 0 {name=l68 lab=SR}
-C {devices/lab_pin.sym} 2400 370 0 0 {name=l69 lab=TAIL}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l70 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l71 lab=TAILA}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l72 lab=VBPT}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l73 lab=VDDA}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l74 lab=VDDA}
-T {auxiliary tail, 5 uA} -60 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 600 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 630 0 1 {name=l75 lab=FL}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l76 lab=AZ1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 400 0 0 {name=R1 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 430 0 0 {name=l61 lab=SL}
+C {devices/lab_pin.sym} 1440 370 0 0 {name=l62 lab=TAIL}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l63 lab=VDDA}
+T {degeneration raises I/gm for slew} 1380 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 400 0 0 {name=R2 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 430 0 0 {name=l64 lab=SR}
+C {devices/lab_pin.sym} 1920 370 0 0 {name=l65 lab=TAIL}
+C {devices/lab_pin.sym} 1900 400 0 0 {name=l66 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M4 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l67 lab=TAILA}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l68 lab=VBPT}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l69 lab=VDDA}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l70 lab=VDDA}
+T {auxiliary tail, 5 uA} 2340 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l71 lab=FL}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l72 lab=AZ1}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l73 lab=TAILA}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l74 lab=TAILA}
+T {auxiliary pair} -60 645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 600 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 630 0 1 {name=l75 lab=FR}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l76 lab=AZ2}
 C {devices/lab_pin.sym} 500 570 0 1 {name=l77 lab=TAILA}
 C {devices/lab_pin.sym} 500 600 0 1 {name=l78 lab=TAILA}
-T {auxiliary pair} 420 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 600 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l79 lab=FR}
-C {devices/lab_pin.sym} 940 600 0 0 {name=l80 lab=AZ2}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l81 lab=TAILA}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l82 lab=TAILA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 570 0 0 {name=l83 lab=AZ1}
-C {devices/lab_pin.sym} 1440 630 0 0 {name=l84 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 570 0 0 {name=l79 lab=AZ1}
+C {devices/lab_pin.sym} 960 630 0 0 {name=l80 lab=VSSA}
+T {offset storage} 900 645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 570 0 0 {name=l81 lab=AZ2}
+C {devices/lab_pin.sym} 1440 630 0 0 {name=l82 lab=VSSA}
 T {offset storage} 1380 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 600 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 570 0 0 {name=l85 lab=AZ2}
-C {devices/lab_pin.sym} 1920 630 0 0 {name=l86 lab=VSSA}
-T {offset storage} 1860 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l87 lab=VBNF}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l88 lab=VBPL}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l89 lab=VDDA}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l90 lab=VDDA}
-T {10 uA for the fold bias} 2340 645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MB4 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 630 0 1 {name=l83 lab=VBNF}
+C {devices/lab_pin.sym} 1900 600 0 0 {name=l84 lab=VBPL}
+C {devices/lab_pin.sym} 1940 570 0 1 {name=l85 lab=VDDA}
+C {devices/lab_pin.sym} 1940 600 0 1 {name=l86 lab=VDDA}
+T {10 uA for the fold bias} 1860 645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MB4 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l87 lab=VBNF}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l88 lab=VBNF}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l89 lab=VSSA}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l90 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MD12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l91 lab=VBNF}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l92 lab=VBNF}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l92 lab=PD}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l93 lab=VSSA}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l94 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MD12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 770 0 1 {name=l95 lab=VBNF}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l96 lab=PD}
+T {parks the fold bias} -60 845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=M7 L=1 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 770 0 1 {name=l95 lab=FL}
+C {devices/lab_pin.sym} 460 800 0 0 {name=l96 lab=VBNF}
 C {devices/lab_pin.sym} 500 830 0 1 {name=l97 lab=VSSA}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l98 lab=VSSA}
-T {parks the fold bias} 420 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=M7 L=1 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l99 lab=FL}
+T {fold sink, 40 uA, above the whole tail so the cascodes never starve} 420 845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=M8 L=1 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 770 0 1 {name=l99 lab=FR}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l100 lab=VBNF}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l101 lab=VSSA}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l102 lab=VSSA}
-T {fold sink, 40 uA, above the whole tail so the cascodes never starve} 900 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 800 0 0 {name=M8 L=1 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 770 0 1 {name=l103 lab=FR}
-C {devices/lab_pin.sym} 1420 800 0 0 {name=l104 lab=VBNF}
-C {devices/lab_pin.sym} 1460 830 0 1 {name=l105 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 800 0 0 {name=M9 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 770 0 1 {name=l103 lab=ML}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l104 lab=VCN}
+C {devices/lab_pin.sym} 1460 830 0 1 {name=l105 lab=FL}
 C {devices/lab_pin.sym} 1460 800 0 1 {name=l106 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=M9 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 770 0 1 {name=l107 lab=ML}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 770 0 1 {name=l107 lab=A}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l108 lab=VCN}
-C {devices/lab_pin.sym} 1940 830 0 1 {name=l109 lab=FL}
+C {devices/lab_pin.sym} 1940 830 0 1 {name=l109 lab=FR}
 C {devices/lab_pin.sym} 1940 800 0 1 {name=l110 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l111 lab=A}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l112 lab=VCN}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l113 lab=FR}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l114 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M11 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l115 lab=ML}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M11 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l111 lab=ML}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l112 lab=ML}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l113 lab=VDDA}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l114 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M12 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l115 lab=A}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l116 lab=ML}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l117 lab=VDDA}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l118 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1000 0 0 {name=M12 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1030 0 1 {name=l119 lab=A}
-C {devices/lab_pin.sym} 460 1000 0 0 {name=l120 lab=ML}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1000 0 0 {name=M13 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1030 0 1 {name=l119 lab=VCN}
+C {devices/lab_pin.sym} 460 1000 0 0 {name=l120 lab=VBPL}
 C {devices/lab_pin.sym} 500 970 0 1 {name=l121 lab=VDDA}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l122 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=M13 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l123 lab=VCN}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l124 lab=VBPL}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l125 lab=VDDA}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l126 lab=VDDA}
-T {cascode bias, 5 uA} 900 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=M14 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 970 0 1 {name=l127 lab=VCN}
-C {devices/lab_pin.sym} 1420 1000 0 0 {name=l128 lab=VCN}
-C {devices/lab_pin.sym} 1460 1030 0 1 {name=l129 lab=VSSA}
-C {devices/lab_pin.sym} 1460 1000 0 1 {name=l130 lab=VSSA}
-T {weak diode, keeps the fold sinks saturated} 1380 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1000 0 0 {name=M15 L=0.3 W=80 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 1030 0 1 {name=l131 lab=F}
-C {devices/lab_pin.sym} 1900 1000 0 0 {name=l132 lab=A}
-C {devices/lab_pin.sym} 1940 970 0 1 {name=l133 lab=VDDA}
-C {devices/lab_pin.sym} 1940 1000 0 1 {name=l134 lab=VDDA}
-T {output source} 1860 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M16 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l135 lab=F}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l136 lab=NG}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l137 lab=VNEG}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l138 lab=VNEG}
-T {output sink, p-well on VNEG} 2340 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l139 lab=NG}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l140 lab=VBPL}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l141 lab=VDDA}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l142 lab=VDDA}
-T {sink bias, 10 uA} -60 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=M18 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l143 lab=NG}
-C {devices/lab_pin.sym} 460 1200 0 0 {name=l144 lab=NG}
-C {devices/lab_pin.sym} 500 1230 0 1 {name=l145 lab=VNEG}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l146 lab=VNEG}
-T {p-well on VNEG} 420 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l147 lab=VCL}
-C {devices/lab_pin.sym} 940 1200 0 0 {name=l148 lab=VBPL}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l149 lab=VDDA}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l150 lab=VDDA}
-T {10 uA for the clamp level} 900 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 1170 0 1 {name=l151 lab=VCL}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l152 lab=VCL}
-C {devices/lab_pin.sym} 1460 1230 0 1 {name=l153 lab=RR}
-C {devices/lab_pin.sym} 1460 1200 0 1 {name=l154 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1200 0 0 {name=M21 L=0.3 W=0.67 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 1230 0 1 {name=l155 lab=RR}
-C {devices/lab_pin.sym} 1900 1200 0 0 {name=l156 lab=RR}
-C {devices/lab_pin.sym} 1940 1170 0 1 {name=l157 lab=VDDA}
-C {devices/lab_pin.sym} 1940 1200 0 1 {name=l158 lab=VDDA}
-T {replica of M15 at 1/120 of its width} 1860 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M22 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1170 0 1 {name=l159 lab=RR}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l160 lab=VBNL}
-C {devices/lab_pin.sym} 2420 1230 0 1 {name=l161 lab=VSSA}
+T {cascode bias, 5 uA} 420 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1000 0 0 {name=M14 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l123 lab=VCN}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l124 lab=VCN}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l125 lab=VSSA}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l126 lab=VSSA}
+T {weak diode, keeps the fold sinks saturated} 900 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=M15 L=0.3 W=80 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1030 0 1 {name=l127 lab=F}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l128 lab=A}
+C {devices/lab_pin.sym} 1460 970 0 1 {name=l129 lab=VDDA}
+C {devices/lab_pin.sym} 1460 1000 0 1 {name=l130 lab=VDDA}
+T {output source} 1380 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=M16 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l131 lab=F}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l132 lab=NG}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l133 lab=VNEG}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l134 lab=VNEG}
+T {output sink, p-well on VNEG} 1860 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l135 lab=NG}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l136 lab=VBPL}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l137 lab=VDDA}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l138 lab=VDDA}
+T {sink bias, 10 uA, parked by VBPL} 2340 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M18 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l139 lab=NG}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l140 lab=NG}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l141 lab=VNEG}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l142 lab=VNEG}
+T {p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail} -60 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1230 0 1 {name=l143 lab=VCL}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l144 lab=VBPL}
+C {devices/lab_pin.sym} 500 1170 0 1 {name=l145 lab=VDDA}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l146 lab=VDDA}
+T {10 uA for the clamp level} 420 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l147 lab=VCL}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l148 lab=VCL}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l149 lab=RR}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l150 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=M21 L=0.3 W=0.67 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1230 0 1 {name=l151 lab=RR}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l152 lab=RR}
+C {devices/lab_pin.sym} 1460 1170 0 1 {name=l153 lab=VDDA}
+C {devices/lab_pin.sym} 1460 1200 0 1 {name=l154 lab=VDDA}
+T {replica of M15 at 1/120 of its width} 1380 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=M22 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1170 0 1 {name=l155 lab=RR}
+C {devices/lab_pin.sym} 1900 1200 0 0 {name=l156 lab=VBNL}
+C {devices/lab_pin.sym} 1940 1230 0 1 {name=l157 lab=VSSA}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l158 lab=VSSA}
+T {20 uA} 1860 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l159 lab=VDDA}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l160 lab=VCL}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l161 lab=A}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l162 lab=VSSA}
-T {20 uA} 2340 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l163 lab=VDDA}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l164 lab=VCL}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l165 lab=A}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l166 lab=VSSA}
-T {holds A near the level of 120 times the replica current, so a forced output recovers fast} -60 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1400 0 0 {name=C3 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 1370 0 0 {name=l167 lab=CZ}
-C {devices/lab_pin.sym} 480 1430 0 0 {name=l168 lab=F}
-T {Miller compensation} 420 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 960 1400 0 0 {name=R3 W=0.69 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 1430 0 0 {name=l169 lab=CZ}
-C {devices/lab_pin.sym} 960 1370 0 0 {name=l170 lab=A}
-C {devices/lab_pin.sym} 940 1400 0 0 {name=l171 lab=VDDA}
-T {nulling resistor} 900 1445 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1440 1400 0 0 {name=C4 value=40f m=1}
-C {devices/lab_pin.sym} 1440 1370 0 0 {name=l172 lab=F}
-C {devices/lab_pin.sym} 1440 1430 0 0 {name=l173 lab=VSSA}
-T {wire-load estimate, with the bottom plate of C3} 1380 1445 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1920 1400 0 0 {name=C5 value=10f m=1}
-C {devices/lab_pin.sym} 1920 1370 0 0 {name=l174 lab=A}
-C {devices/lab_pin.sym} 1920 1430 0 0 {name=l175 lab=VSSA}
-T {wire-load estimate} 1860 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1370 0 1 {name=l176 lab=F}
-C {devices/lab_pin.sym} 2380 1400 0 0 {name=l177 lab=AZ_B}
-C {devices/lab_pin.sym} 2420 1430 0 1 {name=l178 lab=INM}
-C {devices/lab_pin.sym} 2420 1400 0 1 {name=l179 lab=VSSA}
-T {feedback when following} 2340 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l180 lab=F}
+T {holds A near the level of 120 times the replica current, so a forced output recovers fast} 2340 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C3 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l163 lab=CZ}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l164 lab=F}
+T {Miller compensation} -60 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 1400 0 0 {name=R3 W=0.69 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1430 0 0 {name=l165 lab=CZ}
+C {devices/lab_pin.sym} 480 1370 0 0 {name=l166 lab=A}
+C {devices/lab_pin.sym} 460 1400 0 0 {name=l167 lab=VDDA}
+T {nulling resistor} 420 1445 0 0 0.18 0.18 {}
+C {devices/capa.sym} 960 1400 0 0 {name=C4 value=40f m=1}
+C {devices/lab_pin.sym} 960 1370 0 0 {name=l168 lab=F}
+C {devices/lab_pin.sym} 960 1430 0 0 {name=l169 lab=VSSA}
+T {wire-load estimate, with the bottom plate of C3} 900 1445 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1440 1400 0 0 {name=C5 value=10f m=1}
+C {devices/lab_pin.sym} 1440 1370 0 0 {name=l170 lab=A}
+C {devices/lab_pin.sym} 1440 1430 0 0 {name=l171 lab=VSSA}
+T {wire-load estimate} 1380 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1400 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1370 0 1 {name=l172 lab=F}
+C {devices/lab_pin.sym} 1900 1400 0 0 {name=l173 lab=AZ_B}
+C {devices/lab_pin.sym} 1940 1430 0 1 {name=l174 lab=INM}
+C {devices/lab_pin.sym} 1940 1400 0 1 {name=l175 lab=VSSA}
+T {feedback when following} 1860 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l176 lab=F}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l177 lab=AZ}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l178 lab=INM}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l179 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l180 lab=FIN}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l181 lab=AZ}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l182 lab=INM}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l183 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1570 0 1 {name=l184 lab=FIN}
-C {devices/lab_pin.sym} 460 1600 0 0 {name=l185 lab=AZ}
-C {devices/lab_pin.sym} 500 1630 0 1 {name=l186 lab=INM}
-C {devices/lab_pin.sym} 500 1600 0 1 {name=l187 lab=VSSA}
-T {both inputs on FIN in auto-zero} 420 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1600 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1630 0 1 {name=l188 lab=FIN}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l189 lab=AZ_B}
-C {devices/lab_pin.sym} 980 1570 0 1 {name=l190 lab=INM}
-C {devices/lab_pin.sym} 980 1600 0 1 {name=l191 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1600 0 0 {name=S3N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 1570 0 1 {name=l192 lab=F}
-C {devices/lab_pin.sym} 1420 1600 0 0 {name=l193 lab=AZ}
-C {devices/lab_pin.sym} 1460 1630 0 1 {name=l194 lab=AZ1}
-C {devices/lab_pin.sym} 1460 1600 0 1 {name=l195 lab=VSSA}
-T {samples the output in auto-zero} 1380 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1600 0 0 {name=S3P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 1630 0 1 {name=l196 lab=F}
-C {devices/lab_pin.sym} 1900 1600 0 0 {name=l197 lab=AZ_B}
-C {devices/lab_pin.sym} 1940 1570 0 1 {name=l198 lab=AZ1}
-C {devices/lab_pin.sym} 1940 1600 0 1 {name=l199 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=S4N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1570 0 1 {name=l200 lab=FIN}
-C {devices/lab_pin.sym} 2380 1600 0 0 {name=l201 lab=AZ}
-C {devices/lab_pin.sym} 2420 1630 0 1 {name=l202 lab=AZ2}
-C {devices/lab_pin.sym} 2420 1600 0 1 {name=l203 lab=VSSA}
-T {samples the input in auto-zero} 2340 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=S4P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l204 lab=FIN}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l205 lab=AZ_B}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l206 lab=AZ2}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l207 lab=VDDA}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l182 lab=INM}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l183 lab=VSSA}
+T {both inputs on FIN in auto-zero} -60 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1630 0 1 {name=l184 lab=FIN}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l185 lab=AZ_B}
+C {devices/lab_pin.sym} 500 1570 0 1 {name=l186 lab=INM}
+C {devices/lab_pin.sym} 500 1600 0 1 {name=l187 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=S3N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l188 lab=F}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l189 lab=AZ}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l190 lab=AZ1}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l191 lab=VSSA}
+T {samples the output in auto-zero} 900 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=S3P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1630 0 1 {name=l192 lab=F}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l193 lab=AZ_B}
+C {devices/lab_pin.sym} 1460 1570 0 1 {name=l194 lab=AZ1}
+C {devices/lab_pin.sym} 1460 1600 0 1 {name=l195 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1600 0 0 {name=S4N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1570 0 1 {name=l196 lab=FIN}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l197 lab=AZ}
+C {devices/lab_pin.sym} 1940 1630 0 1 {name=l198 lab=AZ2}
+C {devices/lab_pin.sym} 1940 1600 0 1 {name=l199 lab=VSSA}
+T {samples the input in auto-zero} 1860 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=S4P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1630 0 1 {name=l200 lab=FIN}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l201 lab=AZ_B}
+C {devices/lab_pin.sym} 2420 1570 0 1 {name=l202 lab=AZ2}
+C {devices/lab_pin.sym} 2420 1600 0 1 {name=l203 lab=VDDA}
