@@ -95,7 +95,10 @@ def main(path):
     # follower input selection
     tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42, "minimum: FIN shares its charge with the holder")
     tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.42, 0.42)
-    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.42, 0.42)
+    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.84, 0.84, "twice the minimum, so that a minimum dummy is half size")
+    mos(sheet, "n", "DFVN", "VS", "FV_B", "VS", "VSSA", 0.42,
+        note="half-size dummies: the opening must not move the sampled input after offset storage")
+    mos(sheet, "p", "DFVP", "VS", "FV", "VS", "VDDA", 0.42)
     wire_load(sheet, "CWIREFIN", "FIN", "3f", "wire-load estimate: FIN kept short beside the follower")
     wire_load(sheet, "CWIREF", "F", "100f", "wire-load estimate: follower output bus")
 

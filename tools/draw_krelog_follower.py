@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(pair_w=10, pair_l=0.5, degen_l=4, tail_units=3, fold_units=4, mirror_w=8, cascode_bias_w=1,
+SIZES = dict(pair_w=10, pair_l=0.5, degen_l=4, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
              cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=8, clamp_w=1, replica_w=0.67, clamp=1, comp_w=13, null_l=10, hold_w=15)
 
 
@@ -61,12 +61,12 @@ def main(path, sizes):
 
     # folded cascode
     mos(sheet, "p", "MB3", "VBNF", "VBPL", "VDDA", "VDDA", 4, 1, note="10 uA for the fold bias")
-    mos(sheet, "n", "MB4", "VBNF", "VBNF", "VSSA", "VSSA", 8, 1)
+    mos(sheet, "n", "MB4", "VBNF", "VBNF", "VSSA", "VSSA", s["fold_w"], 1)
     mos(sheet, "n", "MD12", "VBNF", "PD", "VSSA", "VSSA", 0.42, note="parks the fold bias")
     fold = 10 * s["fold_units"]
-    mos(sheet, "n", "M7", "FL", "VBNF", "VSSA", "VSSA", 8, 1, s["fold_units"],
+    mos(sheet, "n", "M7", "FL", "VBNF", "VSSA", "VSSA", s["fold_w"], 1, s["fold_units"],
         note=f"fold sink, {fold} uA, above the whole tail so the cascodes never starve")
-    mos(sheet, "n", "M8", "FR", "VBNF", "VSSA", "VSSA", 8, 1, s["fold_units"])
+    mos(sheet, "n", "M8", "FR", "VBNF", "VSSA", "VSSA", s["fold_w"], 1, s["fold_units"])
     mos(sheet, "n", "M9", "ML", "VCN", "FL", "VSSA", 4, 0.5)
     mos(sheet, "n", "M10", "A", "VCN", "FR", "VSSA", 4, 0.5)
     mos(sheet, "p", "M11", "ML", "ML", "VDDA", "VDDA", s["mirror_w"], 1)
