@@ -88,7 +88,8 @@ def main(path):
         mos(sheet, "p", f"DFW{node}P", "F", f"CW{node}", "F", "VDDA", 5)
         tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 3, 3,
            "last copy switch: drains the wide switch's charge in 6 ns")
-        mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.5, note="half-size dummies")
+        mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.4,
+            note="just under half size: at 10 mV the switch sends 7 % of its half toward F")
         mos(sheet, "p", f"DCM{node}P", node, f"CM{node}", node, "VDDA", 1.5)
     mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
 

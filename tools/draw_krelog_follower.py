@@ -77,7 +77,8 @@ def main(path, sizes):
 
     # output stage
     mos(sheet, "p", "M15", "F", "A", "VDDA", "VDDA", s["out_w"], s["out_l"], note="output source")
-    mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"], note="output sink, p-well on VNEG")
+    mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"],
+        note="output sink, 80 uA at tt: six units lose 6 degrees into 3.2 pF, and its 0.19 V Vdsat needs VNEG below -0.2 V")
     mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA, parked by VBPL")
     mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1,
         note="p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail")

@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1940 970 0 1 {name=l131 lab=F}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l132 lab=NG}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l133 lab=VNEG}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l134 lab=VNEG}
-T {output sink, p-well on VNEG} 1860 1045 0 0 0.18 0.18 {}
+T {output sink, 80 uA at tt: six units lose 6 degrees into 3.2 pF, and its 0.19 V Vdsat needs VNEG below -0.2 V} 1860 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l135 lab=NG}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l136 lab=VBPL}
