@@ -6,43 +6,85 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from schematic import Schematic, mim, mos  # noqa: E402
+from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(fly_w=54, switch_w=4, reservoir_w=90)
+SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=39, plate_n=12, plate_p=8, switch_w=10,
+             replica_mult=110, sink_w=16, sink_l=0.5, reference_w=1)
+
+MIM_FF_PER_UM2 = 2.0
+BOTTOM_PLATE = 0.025     # estimate, metal3 plate to substrate as a share of the capacitance
 
 
-def nor(sheet, name, clock, out, note=""):
-    mos(sheet, "p", f"{name}P1", f"{name}M", clock, "VDDA", "VDDA", 4, note=note)
-    mos(sheet, "p", f"{name}P2", out, "PD", f"{name}M", "VDDA", 4)
-    mos(sheet, "n", f"{name}N1", out, clock, "VSSA", "VSSA", 2)
-    mos(sheet, "n", f"{name}N2", out, "PD", "VSSA", "VSSA", 0.42)
+def farads(width):
+    return width * width * MIM_FF_PER_UM2 * 1e-15
+
+
+def plate_driver(sheet, name, clock, plate, s, note=""):
+    """Delayed plate driver, low while the clock input or PD is high."""
+    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", f"R{name}", {"P": clock, "M": f"{name}A", "B": "VSSA"},
+                 f"L={s['delay_l']} model=res_high_po_0p35 spiceprefix=X mult=1",
+                 "delay, puts the transfer 5 ns or more after the rising edge" if note else "")
+    mim(sheet, f"C{name}A", f"{name}A", "VSSA", 2, "delay capacitor, two units" if note else "")
+    mos(sheet, "ph", f"{name}P1", f"{name}M", f"{name}A", "VDDA", "VDDA", 4,
+        note="NOR with PD, HVT against leakage in power-down" if note else "")
+    mos(sheet, "ph", f"{name}P2", f"{name}G", "PD", f"{name}M", "VDDA", 4)
+    mos(sheet, "n", f"{name}N1", f"{name}G", f"{name}A", "VSSA", "VSSA", 1)
+    mos(sheet, "n", f"{name}N2", f"{name}G", "PD", "VSSA", "VSSA", 0.42)
+    mos(sheet, "n", f"{name}N3", f"{name}B", f"{name}G", "VSSA", "VSSA", 2)
+    mos(sheet, "ph", f"{name}P3", f"{name}B", f"{name}G", "VDDA", "VDDA", 4)
+    mos(sheet, "n", f"{name}N4", plate, f"{name}B", "VSSA", "VSSA", s["plate_n"],
+        note=f"{s['plate_n']} um pulls the plate down for the transfer, a few ns" if note else "")
+    mos(sheet, "ph", f"{name}P4", plate, f"{name}B", "VDDA", "VDDA", s["plate_p"],
+        note="weaker pull-up, so the recharging node overshoots VSSA less" if note else "")
 
 
 def main(path, sizes):
     s = dict(SIZES, **sizes)
+    fly = farads(s["fly_w"])
     sheet = Schematic("krelog negative rail", columns=6)
     sheet.ports(["CLK_P", "CLK_N", "PD"], "in")
     sheet.ports(["VNEG", "VDDA", "VSSA"], "inout")
 
     # plate drivers
-    nor(sheet, "U1", "CLK_P", "D1", "drives the flying cap, stops low in power-down")
-    nor(sheet, "U2", "CLK_N", "D2")
+    plate_driver(sheet, "U1", "CLK_P", "D1", s, note="yes")
+    plate_driver(sheet, "U2", "CLK_N", "D2", s)
 
-    # flying capacitors
-    mim(sheet, "C1", "D1", "X1", 1, "flying cap, about 5.8 pF", s["fly_w"], s["fly_w"])
-    mim(sheet, "C2", "D2", "X2", 1, "flying cap", s["fly_w"], s["fly_w"])
+    # flying capacitors, bottom plate on the driver
+    mim(sheet, "C1", "X1", "D1", 1, f"flying cap, {fly * 1e12:.1f} pF, sets the pump conductance",
+        s["fly_w"], s["fly_w"])
+    mim(sheet, "C2", "X2", "D2", 1, "flying cap", s["fly_w"], s["fly_w"])
+    for plate in ("D1", "D2"):
+        wire_load(sheet, f"CP{plate}", plate, f"{fly * BOTTOM_PLATE * 1e15:.0f}f", "bottom plate estimate")
+    for node in ("X1", "X2"):
+        wire_load(sheet, f"CW{node}", node, "30f", "wiring and top plate estimate")
 
-    # cross-coupled switches
+    # cross-coupled switches into the deep rail
     mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["switch_w"], note="grounds X1 while X2 is low")
     mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["switch_w"])
-    mos(sheet, "n", "M3", "VNEG", "X2", "X1", "VNEG", s["switch_w"],
-        note="passes X1 to VNEG while X1 is low, off while X2 is low, p-well on VNEG")
-    mos(sheet, "n", "M4", "VNEG", "X1", "X2", "VNEG", s["switch_w"])
+    mos(sheet, "n", "M3", "VDEEP", "X2", "X1", "VDEEP", s["switch_w"],
+        note="passes X1 to VDEEP, p-well on VDEEP, about 1 V of gate drive at the end of the transfer")
+    mos(sheet, "n", "M4", "VDEEP", "X1", "X2", "VDEEP", s["switch_w"])
+    mim(sheet, "C3", "VSSA", "VDEEP", 1, f"deep reservoir, {farads(s['deep_w']) * 1e12:.0f} pF, holds the ripple "
+        "inside the headroom of MN", s["deep_w"], s["deep_w"])
 
-    # clamp, park and reservoir
-    mos(sheet, "nl", "M5", "VSSA", "VSSA", "VNEG", "VNEG", 4, 0.5, note="clamp, holds VNEG near -0.35 V at light load")
-    mos(sheet, "n", "M6", "VSSA", "PD", "VNEG", "VNEG", 1, note="returns VNEG to VSSA in power-down")
-    mim(sheet, "C3", "VSSA", "VNEG", 1, "reservoir, 16 pF, sets the ripple", s["reservoir_w"], s["reservoir_w"])
+    # flipped follower: MR carries the reference current, so VNEG settles where it conducts 50 nA a device,
+    # and MN sinks the load into VDEEP
+    # The level tracks the threshold of the follower's sink-off switch MD8, which then leaks under 0.1 uA.
+    mos(sheet, "n", "MR", "Z", "VSSA", "VNEG", "VNEG", 0.42, 0.5, s["replica_mult"],
+        note="width of the follower's MD8 at L=0.5 against drain-induced barrier lowering, p-well on VNEG")
+    mos(sheet, "p", "MI", "Z", "PD", "VDDA", "VDDA", s["reference_w"], 4,
+        note="reference current, about 5.5 uA at tt, off in power-down")
+    mos(sheet, "n", "MN", "VNEG", "Z", "VDEEP", "VDEEP", s["sink_w"], s["sink_l"],
+        note="sinks the load into VDEEP, low Vdsat for the 0.3 V left at the top of the ripple, p-well on VDEEP")
+    mim(sheet, "C4", "Z", "VDEEP", 1, f"{farads(s['hold_w']) * 1e12:.0f} pF, dominant pole, holds the gate of MN "
+        "on VDEEP through the transfers", s["hold_w"], s["hold_w"])
+
+    # power-down
+    # Z is parked at VDDA, so MN ties VDEEP to VNEG and both return to VSSA through M6.
+    mos(sheet, "n", "M5N", "PDB", "PD", "VSSA", "VSSA", 0.42)
+    mos(sheet, "ph", "M5P", "PDB", "PD", "VDDA", "VDDA", 0.84)
+    mos(sheet, "p", "M7", "Z", "PDB", "VDDA", "VDDA", 0.42, note="parks Z at VDDA")
+    mos(sheet, "n", "M6", "VSSA", "PD", "VNEG", "VNEG", 4, 0.5, note="returns VNEG to VSSA in power-down")
 
     sheet.write(path)
 
