@@ -19,23 +19,24 @@ def farads(width):
     return width * width * MIM_FF_PER_UM2 * 1e-15
 
 
-def plate_driver(sheet, name, clock, plate, s, note=""):
+def plate_driver(sheet, name, clock, plate, s, labelled=False):
     """Delayed plate driver, low while the clock input or PD is high."""
     sheet.device("sky130_fd_pr/res_high_po_0p35.sym", f"R{name}", {"P": clock, "M": f"{name}A", "B": "VSSA"},
                  f"L={s['delay_l']} model=res_high_po_0p35 spiceprefix=X mult=1",
-                 "delay, puts the transfer 5 ns or more after the rising edge" if note else "")
-    mim(sheet, f"C{name}A", f"{name}A", "VSSA", 2, "delay capacitor, two units" if note else "")
+                 "delay, about 6 ns to the NOR threshold, puts the transfer 5 ns or more after the edge" if labelled else "")
+    mim(sheet, f"C{name}A", f"{name}A", "VSSA", 2, "delay capacitor, two units" if labelled else "")
     mos(sheet, "ph", f"{name}P1", f"{name}M", f"{name}A", "VDDA", "VDDA", 4,
-        note="NOR with PD, HVT against leakage in power-down" if note else "")
+        note="NOR with PD, HVT against leakage at ff, 105 C in power-down" if labelled else "")
     mos(sheet, "ph", f"{name}P2", f"{name}G", "PD", f"{name}M", "VDDA", 4)
     mos(sheet, "n", f"{name}N1", f"{name}G", f"{name}A", "VSSA", "VSSA", 1)
     mos(sheet, "n", f"{name}N2", f"{name}G", "PD", "VSSA", "VSSA", 0.42)
-    mos(sheet, "n", f"{name}N3", f"{name}B", f"{name}G", "VSSA", "VSSA", 2)
+    mos(sheet, "n", f"{name}N3", f"{name}B", f"{name}G", "VSSA", "VSSA", 2,
+        note="buffer, a sixth of the plate driver" if labelled else "")
     mos(sheet, "ph", f"{name}P3", f"{name}B", f"{name}G", "VDDA", "VDDA", 4)
     mos(sheet, "n", f"{name}N4", plate, f"{name}B", "VSSA", "VSSA", s["plate_n"],
-        note=f"{s['plate_n']} um pulls the plate down for the transfer, a few ns" if note else "")
+        note=f"{s['plate_n']} um pulls the plate down for the transfer in a few ns" if labelled else "")
     mos(sheet, "ph", f"{name}P4", plate, f"{name}B", "VDDA", "VDDA", s["plate_p"],
-        note="weaker pull-up, so the recharging node overshoots VSSA less" if note else "")
+        note="recharge has about 90 ns, HVT against leakage in power-down" if labelled else "")
 
 
 def main(path, sizes):
@@ -46,7 +47,7 @@ def main(path, sizes):
     sheet.ports(["VNEG", "VDDA", "VSSA"], "inout")
 
     # plate drivers
-    plate_driver(sheet, "U1", "CLK_P", "D1", s, note="yes")
+    plate_driver(sheet, "U1", "CLK_P", "D1", s, labelled=True)
     plate_driver(sheet, "U2", "CLK_N", "D2", s)
 
     # flying capacitors, bottom plate on the driver
@@ -59,7 +60,7 @@ def main(path, sizes):
         wire_load(sheet, f"CW{node}", node, "30f", "wiring and top plate estimate")
 
     # cross-coupled switches into the deep rail
-    mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["switch_w"], note="grounds X1 while X2 is low")
+    mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["switch_w"], note="grounds X1 while X2 is low, 10 um for a recharge well inside the cycle")
     mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["switch_w"])
     mos(sheet, "n", "M3", "VDEEP", "X2", "X1", "VDEEP", s["switch_w"],
         note="passes X1 to VDEEP, p-well on VDEEP, about 1 V of gate drive at the end of the transfer")
@@ -81,10 +82,10 @@ def main(path, sizes):
 
     # power-down
     # Z is parked at VDDA, so MN ties VDEEP to VNEG and both return to VSSA through M6.
-    mos(sheet, "n", "M5N", "PDB", "PD", "VSSA", "VSSA", 0.42)
+    mos(sheet, "n", "M5N", "PDB", "PD", "VSSA", "VSSA", 0.42, note="PD inverter")
     mos(sheet, "ph", "M5P", "PDB", "PD", "VDDA", "VDDA", 0.84)
     mos(sheet, "p", "M7", "Z", "PDB", "VDDA", "VDDA", 0.42, note="parks Z at VDDA")
-    mos(sheet, "n", "M6", "VSSA", "PD", "VNEG", "VNEG", 4, 0.5, note="returns VNEG to VSSA in power-down")
+    mos(sheet, "n", "M6", "VSSA", "PD", "VNEG", "VNEG", 4, 0.5, note="returns VNEG and VDEEP to VSSA in power-down within about 100 ns")
 
     sheet.write(path)
 

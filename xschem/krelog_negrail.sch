@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RU1 L=85 model=res_high_po_0
 C {devices/lab_pin.sym} 0 30 0 0 {name=l1 lab=U1A}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 lab=CLK_P}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSSA}
-T {delay, puts the transfer 5 ns or more after the rising edge} -60 45 0 0 0.18 0.18 {}
+T {delay, about 6 ns to the NOR threshold, puts the transfer 5 ns or more after the edge} -60 45 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=CU1A model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l4 lab=U1A}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l5 lab=VSSA}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 980 30 0 1 {name=l6 lab=U1M}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l7 lab=U1A}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l8 lab=VDDA}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l9 lab=VDDA}
-T {NOR with PD, HVT against leakage in power-down} 900 45 0 0 0.18 0.18 {}
+T {NOR with PD, HVT against leakage at ff, 105 C in power-down} 900 45 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 0 0 0 {name=U1P2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l10 lab=U1G}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l11 lab=PD}
@@ -46,6 +46,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l22 lab=U1B}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l23 lab=U1G}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l24 lab=VSSA}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l25 lab=VSSA}
+T {buffer, a sixth of the plate driver} -60 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 200 0 0 {name=U1P3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 230 0 1 {name=l26 lab=U1B}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l27 lab=U1G}
@@ -56,13 +57,13 @@ C {devices/lab_pin.sym} 980 170 0 1 {name=l30 lab=D1}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l31 lab=U1B}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l32 lab=VSSA}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l33 lab=VSSA}
-T {12 um pulls the plate down for the transfer, a few ns} 900 245 0 0 0.18 0.18 {}
+T {12 um pulls the plate down for the transfer in a few ns} 900 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 200 0 0 {name=U1P4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 230 0 1 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l35 lab=U1B}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l36 lab=VDDA}
 C {devices/lab_pin.sym} 1460 200 0 1 {name=l37 lab=VDDA}
-T {weaker pull-up, so the recharging node overshoots VSSA less} 1380 245 0 0 0.18 0.18 {}
+T {recharge has about 90 ns, HVT against leakage in power-down} 1380 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1920 200 0 0 {name=RU2 L=85 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l38 lab=U2A}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l39 lab=CLK_N}
@@ -139,7 +140,7 @@ C {devices/lab_pin.sym} 980 830 0 1 {name=l87 lab=X1}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l88 lab=X2}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l89 lab=VSSA}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l90 lab=VSSA}
-T {grounds X1 while X2 is low} 900 845 0 0 0.18 0.18 {}
+T {grounds X1 while X2 is low, 10 um for a recharge well inside the cycle} 900 845 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M2 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l91 lab=X2}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l92 lab=X1}
@@ -187,6 +188,7 @@ C {devices/lab_pin.sym} 2420 970 0 1 {name=l119 lab=PDB}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l120 lab=PD}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l121 lab=VSSA}
 C {devices/lab_pin.sym} 2420 1000 0 1 {name=l122 lab=VSSA}
+T {PD inverter} 2340 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M5P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l123 lab=PDB}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l124 lab=PD}
@@ -203,4 +205,4 @@ C {devices/lab_pin.sym} 980 1170 0 1 {name=l131 lab=VSSA}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l132 lab=PD}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l133 lab=VNEG}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l134 lab=VNEG}
-T {returns VNEG to VSSA in power-down} 900 1245 0 0 0.18 0.18 {}
+T {returns VNEG and VDEEP to VSSA in power-down within about 100 ns} 900 1245 0 0 0.18 0.18 {}
