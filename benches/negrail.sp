@@ -35,7 +35,10 @@ Vload vneg_f vneg 0
 Xbias vdda 0 pda vbp vbn krelog_bias
 Vin fin_src 0 8m
 Rin fin_src fin 1k
+
 * auto-zero from release until 0.7 us later, then following
+* The follower must auto-zero first, because its offset storage floats otherwise and F then sat
+* at -75 mV at ff_hot.
 Vaz az_src 0 PWL(0 0 238n 0 239n {vdig} 937n {vdig} 938n 0)
 Raz az_src az 200
 Vazb azb_src 0 PWL(0 {vdig} 238n {vdig} 239n 0 937n 0 938n {vdig})

@@ -1,0 +1,35 @@
+Negative rail behind a flipped follower
+=======================================
+
+The pump charges a deep rail (VDEEP, about -1.0 to -1.3 V) and a flipped follower holds VNEG above it. MR
+carries the reference current from MI, so VNEG settles where MR conducts 50 nA a device, and MN sinks the load
+into VDEEP. The gate node Z is held on VDEEP by C4, so the transfers on VDEEP leave the gate drive of MN
+unchanged. Four attempts failed on the way there.
+
+PMOS pass device
+----------------
+
+The first regulator used a PMOS source follower from VNEG into VDEEP, with its n-well on VSSA. With the body
+effect, a standard PMOS needed 1.14 V of gate drive at 4 uA at tt, and an LVT one 0.72 V at ss_cold, so its gate
+had to sit 1.1 to 1.4 V below VNEG. The current sink of the level shift then had no headroom above VDEEP and
+VNEG sat at -0.09 V. The NMOS sink MN needs only its Vdsat between VNEG and VDEEP.
+
+Short replica device
+--------------------
+
+MR first had the length of the follower's MD8 (0.15 um). Its drain follows VDEEP through C4, and at that length
+drain-induced barrier lowering moves the gate voltage by 70 to 90 mV per volt of drain. The 0.3 V ripple of
+VDEEP put 47 mV of ripple on VNEG, and the slow settling of VDEEP a drift of 35 mV over a conversion. At 0.5 um the
+shift is 13 mV per volt, and the drift at tt fell to 3 mV.
+
+Leakage in power-down
+---------------------
+
+With standard-Vt PMOS in the plate drivers, the parked pump drew 1.6 uA at ff, 105 C, 0.63 uA of it in each
+8 um plate pull-up. Every PMOS that holds VDDA while off is now HVT, and the parked current is under 3 nA.
+
+Dead time between the plates
+----------------------------
+
+Weakening the NOR pull-up to let the falling plate lead the rising one raised the pump's current from 125 uA
+to 138 uA at tt, because the slow edge ran through the plate driver as crowbar current. It was reverted.
