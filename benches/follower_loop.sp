@@ -1,112 +1,215 @@
-follower loop gain, phase margin and copy settling
-.param tcopy=1.3u
+follower loop gain, phase margin and copy settling on the pump's rail
 
-* supplies and bias
-VDDA vdda 0 {vdd}
-VDIG vdig 0 {vdig}
-VPD pd 0 0
-VAZ0 az0 0 0
-VAZB0 azb0 0 {vdig}
-XB vdda 0 pd vbp vbn krelog_bias
+.options klu method=trap
+
+* follower as the top biases and supplies it
+.subckt follower_top fin f az az_b pump_p pump_n vneg vdda
+XB vdda 0 0 vbp vbn krelog_bias
 CBP vbp 0 200f
 CBN vbn 0 200f
+XN pump_p pump_n 0 vneg vdda 0 krelog_negrail
+XF fin f az az_b 0 vbp vbn vneg vdda 0 krelog_follower
+.ends
 
-* rail for the small-signal cases, at the pump's nominal level
-VNEGAC vnegac 0 -0.3
+* trial-2 load on target B as drawn in krelog_cell
+* Cr_64 has its top plate on the target and its bottom plate on F during the copy.
+* One copy pair drives the wide and the last copy switch and the bottom-plate switch,
+* and one reset drives the target and F resets and the bottom plate's share switch.
+.subckt trial2_load f b reset copy copy_b high vdda
+XCSB b 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=50 m=50
+XCTBR b 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=4 MF=1 m=1
+CWIREB b 0 30f m=1
+CTB b 0 2.50f m=1
+XCHB1 b hmb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XCHB2 hmb 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+XCR6 rt6 rb6 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=117 m=117
+CPB6 rb6 0 234.00f m=1
+CPT6 rt6 0 10.85f m=1
+XSTB6N rt6 high b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSTB6P rt6 0 b vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSBF6N rb6 copy f 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSBF6P rb6 copy_b f vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSBS6 rb6 reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSRB b reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSCWBN b copy f 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSCWBP b copy_b f vdda sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XDCWBN b copy_b b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XDCWBP b copy b vdda sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSCMBN b copy f 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSCMBP b copy_b f vdda sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XDCMBN b copy_b b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XDCMBP b copy b vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XSRF f reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+CWIREF f 0 100f m=1
+.ends
 
-* follow, light load, F at 0.8 V
-VIN1 in1 0 dc 0.8 ac 1
-XF1 in1 f1 az0 azb0 pd vbp vbn vnegac vdda 0 krelog_follower
-CL1 f1 0 150f
+* supplies
+VDDA vdda 0 {vdd}
+VDIG vdig 0 {vdig}
 
-* copy, heaviest load through the cell's switch
-VIN2 in2 0 dc 0.8 ac 1
-XF2 in2 f2 az0 azb0 pd vbp vbn vnegac vdda 0 krelog_follower
-CL2 f2 0 150f
-XSN2 f2 vdig cs2 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP2 f2 0 cs2 vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CS2 cs2 0 9p
+* pump phases as the logic makes them
+* Both toggle at every rising clock edge (every 100 ns) through dac bridges with 0.3 ns edges.
+VPP pump_p 0 pulse(0 {vdig} 0 0.3n 0.3n 99.7n 200n)
+VPN pump_n 0 pulse({vdig} 0 0 0.3n 0.3n 99.7n 200n)
 
-* follow, light load, F at 8 mV
-VIN3 in3 0 dc 8m ac 1
-XF3 in3 f3 az0 azb0 pd vbp vbn vnegac vdda 0 krelog_follower
-CL3 f3 0 150f
+* auto-zero for 200 ns, after the rail has settled
+VAZ az_src 0 pwl(0 0 500n 0 501n {vdig} 700n {vdig} 701n 0)
+RAZ az_src az 200
+VAZB azb_src 0 pwl(0 {vdig} 500n {vdig} 501n 0 700n 0 701n {vdig})
+RAZB azb_src azb 200
 
-* auto-zero loop
-VIN4 in4 0 dc 0.8 ac 1
-XF4 in4 f4 vdig 0 pd vbp vbn vnegac vdda 0 krelog_follower
-CL4 f4 0 150f
-
-* copy transient, rail from the pump
-VCP clkp_src 0 pulse(0 {vdig} 2n 1n 1n 46n 100n)
-VCN clkn_src 0 pulse(0 {vdig} 52n 1n 1n 46n 100n)
-RCP clkp_src clkp 200
-RCN clkn_src clkn 200
-XN clkp clkn pd vneg vdda 0 krelog_negrail
-VIN5 in5_src 0 0.8
-RIN5 in5_src in5 1k
-VAZ5 az5_src 0 pwl(0 0 {tcopy-300n} 0 {tcopy-299n} {vdig} {tcopy-100n} {vdig} {tcopy-99n} 0)
-RAZ5 az5_src az5 200
-VAZB5 azb5_src 0 pwl(0 {vdig} {tcopy-300n} {vdig} {tcopy-299n} 0 {tcopy-100n} 0 {tcopy-99n} {vdig})
-RAZB5 azb5_src azb5 200
-XF5 in5 f5 az5 azb5 pd vbp vbn vneg vdda 0 krelog_follower
-CL5 f5 0 150f
-VRST rst_src 0 pwl(0 0 {tcopy-6n} 0 {tcopy-5n} {vdig} {tcopy} {vdig} {tcopy+1n} 0)
+* target and F reset for 7 ns after a clock edge, then copy from 8 ns on
+VRST rst_src 0 pwl(0 0 800n 0 801n {vdig} 806n {vdig} 807n 0)
 RRST rst_src rst 200
-XRF f5 rst 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC cs5 rst 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VCPY cpy_src 0 pwl(0 0 {tcopy} 0 {tcopy+1n} {vdig})
+VCPY cpy_src 0 pwl(0 0 808n 0 809n {vdig})
 RCPY cpy_src cpy 200
-VCPYB cpyb_src 0 pwl(0 {vdig} {tcopy} {vdig} {tcopy+1n} 0)
+VCPYB cpyb_src 0 pwl(0 {vdig} 808n {vdig} 809n 0)
 RCPYB cpyb_src cpyb 200
-XSN5 f5 cpy cs5 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSP5 f5 cpyb cs5 vdda sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CS5 cs5 0 6.2p
 
-.save v(f1) v(f2) v(f3) v(f4) v(f5) v(cs5) v(in5) v(vneg)
+* probe tones, 0.2 mV each from 900 ns, after the copy has settled
+* Every tone lies on the 0.5 MHz grid of the 2 us window from 1 us, and no two
+* differ by a multiple of 5 MHz, so neither the pump's harmonics nor their mixing
+* products fall on a tone.
+VT1 tone1 0 sin(0 0.2m 4meg 900n)
+VT2 tone2 tone1 sin(0 0.2m 7meg 900n)
+VT3 tone3 tone2 sin(0 0.2m 11.5meg 900n)
+VT4 tone4 tone3 sin(0 0.2m 17.5meg 900n)
+VT5 tone5 tone4 sin(0 0.2m 25.5meg 900n)
+VT6 tone6 tone5 sin(0 0.2m 38meg 900n)
+VT7 tone7 tone6 sin(0 0.2m 58.5meg 900n)
+VT8 tone8 tone7 sin(0 0.2m 91meg 900n)
+VT9 probe tone8 sin(0 0.2m 139.5meg 900n)
+
+* follow, light load, at 0.8 V and 8 mV
+VLF1 src_follow probe dc 0.8 ac 1
+RIF1 src_follow fin_follow 1k
+XFOLLOW fin_follow f_follow az azb pump_p pump_n vneg_follow vdda follower_top
+CLF1 f_follow 0 150f
+VLF2 src_follow_8mv probe dc 8m ac 1
+RIF2 src_follow_8mv fin_follow_8mv 1k
+XFOLLOW8 fin_follow_8mv f_follow_8mv az azb pump_p pump_n vneg_follow_8mv vdda follower_top
+CLF2 f_follow_8mv 0 150f
+
+* copy from VSSA into the trial-2 load, then held, at 0.8 V and 8 mV
+VLC1 src_copy probe 0.8
+RIC1 src_copy fin_copy 1k
+XCOPY fin_copy f_copy az azb pump_p pump_n vneg_copy vdda follower_top
+XLC1 f_copy b_copy rst cpy cpyb vdig vdda trial2_load
+VLC2 src_copy_8mv probe 8m
+RIC2 src_copy_8mv fin_copy_8mv 1k
+XCOPY8 fin_copy_8mv f_copy_8mv az azb pump_p pump_n vneg_copy_8mv vdda follower_top
+XLC2 f_copy_8mv b_copy_8mv rst cpy cpyb vdig vdda trial2_load
+
+* auto-zero loop, AZ held, light load
+VLA1 src_az probe 0.8
+RIA1 src_az fin_az 1k
+XAZ fin_az f_az vdig 0 pump_p pump_n vneg_az vdda follower_top
+CLA1 f_az 0 150f
+VLA2 src_az_8mv probe 8m
+RIA2 src_az_8mv fin_az_8mv 1k
+XAZ8 fin_az_8mv f_az_8mv vdig 0 pump_p pump_n vneg_az_8mv vdda follower_top
+CLA2 f_az_8mv 0 150f
+
+* rail and stored zero of the follow cases for the ac run
+* The switches stay open in the transient. Before the ac run they close onto the
+* pump's mean level and the stored zero, which would otherwise float in the
+* operating point, so the ac run leaves the ripple out.
+.model pin sw vt=0.5 vh=0.1 ron=1 roff=1e14
+VPIN pin 0 0
+SNF1 vneg_follow vneg_pin_follow pin 0 pin
+VNF1 vneg_pin_follow 0 -0.3
+SZF1 xfollow.xf.az1 az1_pin_follow pin 0 pin
+VZF1 az1_pin_follow 0 0.8
+SZF2 xfollow.xf.az2 az2_pin_follow pin 0 pin
+VZF2 az2_pin_follow 0 0.8
+SNF2 vneg_follow_8mv vneg_pin_follow_8mv pin 0 pin
+VNF2 vneg_pin_follow_8mv 0 -0.3
+SZF3 xfollow8.xf.az1 az1_pin_follow_8mv pin 0 pin
+VZF3 az1_pin_follow_8mv 0 8m
+SZF4 xfollow8.xf.az2 az2_pin_follow_8mv pin 0 pin
+VZF4 az2_pin_follow_8mv 0 8m
+
+.save v(fin_follow) v(f_follow) v(fin_follow_8mv) v(f_follow_8mv) v(fin_copy) v(f_copy)
++ v(fin_copy_8mv) v(f_copy_8mv) v(fin_az) v(f_az) v(fin_az_8mv) v(f_az_8mv)
++ v(vneg_follow) v(vneg_follow_8mv) v(vneg_copy)
++ v(xfollow.xf.az1) v(xfollow.xf.az2) v(xfollow8.xf.az1) v(xfollow8.xf.az2) v(b_copy)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* loop gain from the unity-feedback response, T = H / (1 - H)
-ac dec 40 1k 3g
-let t1 = v(f1) / (1 - v(f1))
-let t2 = v(f2) / (1 - v(f2))
-let t3 = v(f3) / (1 - v(f3))
-let t4 = v(f4) / (1 - v(f4))
-let db1 = db(t1)
-let db2 = db(t2)
-let db3 = db(t3)
-let db4 = db(t4)
-let ph1 = 180 / pi * cph(t1)
-let ph2 = 180 / pi * cph(t2)
-let ph3 = 180 / pi * cph(t3)
-let ph4 = 180 / pi * cph(t4)
-meas ac ugf_follow when db1=0
-meas ac ugf_copy when db2=0
-meas ac ugf_8mv when db3=0
-meas ac ugf_az when db4=0
-meas ac ph_follow find ph1 at=ugf_follow
-meas ac ph_copy find ph2 at=ugf_copy
-meas ac ph_8mv find ph3 at=ugf_8mv
-meas ac ph_az find ph4 at=ugf_az
-meas ac gain_db_08v find db1 at=1k
-meas ac gain_db_8mv find db3 at=1k
-let pm_follow_deg = 180 + ph_follow
-let pm_copy_deg = 180 + ph_copy
-let pm_8mv_deg = 180 + ph_8mv
-let pm_az_deg = 180 + ph_az
-let pm_deg = min(min(pm_follow_deg, pm_copy_deg), min(pm_8mv_deg, pm_az_deg))
-let gbw_mhz = ugf_follow / 1e6
-print pm_deg pm_follow_deg pm_copy_deg pm_8mv_deg pm_az_deg gbw_mhz gain_db_8mv
+* transient, kept from the copy on
+tran 0.1n 3u 0.8u 0.4n uic
+wrdata loop.txt fin_follow f_follow fin_follow_8mv f_follow_8mv fin_copy f_copy fin_copy_8mv f_copy_8mv fin_az f_az fin_az_8mv f_az_8mv
 
-* copy from VSSA into the trial-2 load
-tran 0.1n 1.4u uic
-meas tran t10 when v(cs5)=0.1 rise=1 from=1.3u
-meas tran t50 when v(cs5)=0.5 rise=1 from=1.3u
-let slew_vus = 0.4 / (t50 - t10) / 1e6
-let after = time gt 1.3u
-let bad = abs(v(cs5) - v(in5)) gt 0.72e-3
-let copy_settle_ns = vecmax(time * after * bad) * 1e9 - 1300
-meas tran vneg_copy_v avg v(vneg) from=1.2u to=1.3u
-print slew_vus copy_settle_ns vneg_copy_v
+* rail levels from the pump, at the copy and over the window
+let vneg_copy_v = 1e3
+let vneg_follow_v = 1e3
+let vneg_follow_8mv_v = 1e3
+meas tran vneg_copy_v avg v(vneg_copy) from=800n to=900n
+meas tran vneg_follow_v avg v(vneg_follow) from=1u to=3u
+meas tran vneg_follow_8mv_v avg v(vneg_follow_8mv) from=1u to=3u
+let ok = (vneg_copy_v lt 1e2) & (vneg_follow_v lt 1e2) & (vneg_follow_8mv_v lt 1e2)
+if ok
+  print vneg_copy_v vneg_follow_v vneg_follow_8mv_v
+else
+  echo follower_loop: a rail level was not measured
+end
+
+* copy settling: last time outside 0.72 mV of FIN before the next pump edge
+let target_reset_v = 1e3
+meas tran target_reset_v find v(b_copy) at=807n
+let inside = (time ge 808n) * (time lt 899n)
+let bad = abs(v(b_copy) - v(fin_copy)) gt 0.72m
+let last_bad = vecmax(time * inside * bad)
+let copy_settle_ns = last_bad * 1e9 - 808
+if (abs(target_reset_v) lt 10m) & (last_bad lt 898n)
+  print copy_settle_ns
+else
+  echo follower_loop: the target was not reset, or the copy had not settled 90 ns after it began
+end
+
+* stored zero of the follow cases
+let az1_follow = 1e3
+let az2_follow = 1e3
+let az1_follow_8mv = 1e3
+let az2_follow_8mv = 1e3
+meas tran az1_follow avg v(xfollow.xf.az1) from=1u to=3u
+meas tran az2_follow avg v(xfollow.xf.az2) from=1u to=3u
+meas tran az1_follow_8mv avg v(xfollow8.xf.az1) from=1u to=3u
+meas tran az2_follow_8mv avg v(xfollow8.xf.az2) from=1u to=3u
+let ok = ok & (az1_follow lt 1e2) & (az2_follow lt 1e2) & (az1_follow_8mv lt 1e2) & (az2_follow_8mv lt 1e2)
+
+* loop gain at 1 kHz on the rail's mean level
+if ok
+  alter vnf1 dc = vneg_follow_v
+  alter vzf1 dc = az1_follow
+  alter vzf2 dc = az2_follow
+  alter vnf2 dc = vneg_follow_8mv_v
+  alter vzf3 dc = az1_follow_8mv
+  alter vzf4 dc = az2_follow_8mv
+  alter vpin dc = 1
+  ac lin 1 1k 1k
+  let gain_db_08v = db(v(f_follow) / (v(fin_follow) - v(f_follow)))
+  let gain_db_8mv = db(v(f_follow_8mv) / (v(fin_follow_8mv) - v(f_follow_8mv)))
+  print gain_db_08v gain_db_8mv
+else
+  echo follower_loop: a stored zero was not measured, so the loop gain was not run
+end
+rusage traniter trantime tranpoints
 .endc

@@ -135,6 +135,9 @@ def main(arguments=None):
     # Margin of each case
     margins, failed = [], []
     for case, (fin, out) in cases.items():
+        window = out[time >= start]
+        print(f"case {case}: F {(np.mean(window) - np.mean(fin[time >= start])) * 1e3:.2f} mV from FIN on average, "
+              f"{(window.max() - window.min()) * 1e3:.2f} mV peak to peak")
         try:
             crossover, phase_margin, sideband = margin(time, fin, out, start)
         except ValueError as error:
@@ -147,8 +150,11 @@ def main(arguments=None):
         margins.append(phase_margin)
 
     # Worst margin, only when every case has one
+    # A case without a margin leaves pm_deg out, so that its row fails while the
+    # deck's own figures still count.
     if failed:
-        raise SystemExit(f"loop_gain: no phase margin for {', '.join(failed)}")
+        print(f"pm_deg is left out: no phase margin for {', '.join(failed)}")
+        return
     print(f"pm_deg = {min(margins):.3f}")
 
 

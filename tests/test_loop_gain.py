@@ -114,9 +114,9 @@ def test_pump_sidebands(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["sideband_ripple_pct"] == pytest.approx(100 * 0.05 / np.sqrt(2), abs=0.2)
     assert printed["pm_ripple_deg"] == pytest.approx(exact_margin(45e6, 60e6)[1], abs=1.0)
-    with pytest.raises(SystemExit):
-        loop_gain.main([str(write_run(tmp_path / "loop.txt", cases, modulation=0.3))])
-    assert "pm_deg" not in figures(capsys.readouterr().out)
+    loop_gain.main([str(write_run(tmp_path / "loop.txt", cases, modulation=0.3))])
+    printed = figures(capsys.readouterr().out)
+    assert "pm_ripple_deg" not in printed and "pm_deg" not in printed
 
 
 @pytest.mark.parametrize("content", ["", "time v(fin_a) f_a\n1 2\n", "time v(fin_a) f_a\n" + "1 2 x\n" * 200,
@@ -137,16 +137,15 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_open_loop_fails(tmp_path, capsys):
-    print("checking that F far from FIN, or no crossover among the tones, fails without pm_deg")
+    print("checking that no crossover among the tones, or F far from FIN, leaves pm_deg out")
     path = write_run(tmp_path / "loop.txt", {"ok": (0.8, lambda f: two_pole(f, 45e6, 60e6)),
                                              "slow": (0.8, lambda f: two_pole(f, 1e6, 60e6))})
-    with pytest.raises(SystemExit):
-        loop_gain.main([str(path)])
+    loop_gain.main([str(path)])
     printed = figures(capsys.readouterr().out)
-    assert "pm_ok_deg" in printed and "pm_deg" not in printed
+    assert "pm_ok_deg" in printed and "pm_slow_deg" not in printed and "pm_deg" not in printed
 
     data = np.loadtxt(path, skiprows=1)[:, :3]
     data[:, 2] += 0.1
     np.savetxt(path, data, header="time fin_ok f_ok", comments="")
-    with pytest.raises(SystemExit):
-        loop_gain.main([str(path)])
+    loop_gain.main([str(path)])
+    assert "pm_deg" not in figures(capsys.readouterr().out)
