@@ -9,16 +9,19 @@ import numpy as np
 # A bin of FIN is a tone when it holds at least this fraction of the largest one
 TONE_FRACTION = 0.1
 
-# F must sit within this of FIN on average, or the loop is not closed
-# The auto-zero loop holds F off FIN by the correction it stores, about 10 mV.
-FOLLOW_VOLTS = 20e-3
+# F must sit within this of FIN on average, or the follower does not follow
+# The auto-zero loop holds F off FIN by the correction it stores, so its cases,
+# named az and az_..., are left out of this check.
+FOLLOW_VOLTS = 1e-3
 
 # The pump's phases run at half the 10 MHz clock
 PUMP_HZ = 5e6
 
 # Sidebands of a tone at the pump's first three harmonics, relative to the tone in F,
 # above which the loop is too far from time-invariant for a phase margin to hold
-SIDEBAND_LIMIT = 0.1
+# With a rail pumped at 10 MHz, sidebands of 5 % to 12 % moved the margins by less
+# than a degree from those on an ideal rail.
+SIDEBAND_LIMIT = 0.2
 
 # Uniform points of the resampled window
 POINTS = 1 << 17
@@ -99,12 +102,12 @@ def crossovers(frequency, loop, sidebands):
     return found
 
 
-def margin(time, fin, out, start):
+def margin(time, fin, out, start, follows=True):
     """Worst (crossover, phase margin, sideband ratio) of one case, with unity feedback: T = H / (1 - H)."""
     window = time >= start
     offset = np.mean(out[window]) - np.mean(fin[window])
-    if abs(offset) > FOLLOW_VOLTS:
-        raise ValueError(f"F sits {offset * 1e3:.2f} mV from FIN on average, so the loop is not closed")
+    if follows and abs(offset) > FOLLOW_VOLTS:
+        raise ValueError(f"F sits {offset * 1e3:.2f} mV from FIN on average, so the follower does not follow")
     frequency, response, sidebands = closed_loop(time, fin, out, start)
     crossover, phase_margin, sideband = min(crossovers(frequency, response / (1 - response), sidebands),
                                             key=lambda item: item[1])
@@ -139,7 +142,7 @@ def main(arguments=None):
         print(f"case {case}: F {(np.mean(window) - np.mean(fin[time >= start])) * 1e3:.2f} mV from FIN on average, "
               f"{(window.max() - window.min()) * 1e3:.2f} mV peak to peak")
         try:
-            crossover, phase_margin, sideband = margin(time, fin, out, start)
+            crossover, phase_margin, sideband = margin(time, fin, out, start, follows=case.split("_")[0] != "az")
         except ValueError as error:
             print(f"case {case}: {error}")
             failed.append(case)

@@ -114,7 +114,7 @@ def test_pump_sidebands(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["sideband_ripple_pct"] == pytest.approx(100 * 0.05 / np.sqrt(2), abs=0.2)
     assert printed["pm_ripple_deg"] == pytest.approx(exact_margin(45e6, 60e6)[1], abs=1.0)
-    loop_gain.main([str(write_run(tmp_path / "loop.txt", cases, modulation=0.3))])
+    loop_gain.main([str(write_run(tmp_path / "loop.txt", cases, modulation=0.5))])
     printed = figures(capsys.readouterr().out)
     assert "pm_ripple_deg" not in printed and "pm_deg" not in printed
 
@@ -149,3 +149,17 @@ def test_open_loop_fails(tmp_path, capsys):
     np.savetxt(path, data, header="time fin_ok f_ok", comments="")
     loop_gain.main([str(path)])
     assert "pm_deg" not in figures(capsys.readouterr().out)
+
+
+def test_auto_zero_offset(tmp_path, capsys):
+    print("checking that the auto-zero loop may sit off FIN and a follow case may not")
+    path = write_run(tmp_path / "loop.txt", {"az": (0.8, lambda f: two_pole(f, 10e6, 40e6)),
+                                             "follow": (0.8, lambda f: two_pole(f, 45e6, 60e6))})
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] += 10e-3
+    data[:, 4] += 2e-3
+    np.savetxt(path, data, header="time fin_az f_az fin_follow f_follow", comments="")
+    loop_gain.main([str(path)])
+    printed = figures(capsys.readouterr().out)
+    assert printed["pm_az_deg"] == pytest.approx(exact_margin(10e6, 40e6)[1], abs=1.0)
+    assert "pm_follow_deg" not in printed and "pm_deg" not in printed
