@@ -70,9 +70,9 @@ def main(path, sizes):
 
     # flipped follower: MR carries the reference current, so VNEG settles where it conducts 50 nA a device,
     # and MN sinks the load into VDEEP
-    # The level tracks the threshold of the follower's sink-off switch MD8, which then leaks under 0.1 uA.
+    # The level tracks the threshold of an NMOS with its gate on VSSA, so the park switch M6 leaks well under 1 uA.
     mos(sheet, "n", "MR", "Z", "VSSA", "VNEG", "VNEG", 0.42, 0.5, s["replica_mult"],
-        note="width of the follower's MD8 at L=0.5 against drain-induced barrier lowering, p-well on VNEG")
+        note="minimum width, L=0.5 against drain-induced barrier lowering, p-well on VNEG")
     mos(sheet, "p", "MI", "Z", "PD", "VDDA", "VDDA", s["reference_w"], 4,
         note="reference current, about 5.5 uA at tt, off in power-down")
     mos(sheet, "n", "MN", "VNEG", "Z", "VDEEP", "VDEEP", s["sink_w"], s["sink_l"],

@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 500 970 0 1 {name=l105 lab=Z}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l106 lab=VSSA}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l107 lab=VNEG}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l108 lab=VNEG}
-T {width of the follower's MD8 at L=0.5 against drain-induced barrier lowering, p-well on VNEG} 420 1045 0 0 0.18 0.18 {}
+T {minimum width, L=0.5 against drain-induced barrier lowering, p-well on VNEG} 420 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=MI L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1030 0 1 {name=l109 lab=Z}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l110 lab=PD}

@@ -17,7 +17,7 @@ VNEG sat at -0.09 V. The NMOS sink MN needs only its Vdsat between VNEG and VDEE
 Short replica device
 --------------------
 
-MR first had the length of the follower's MD8 (0.15 um). Its drain follows VDEEP through C4, and at that length
+MR first had the minimum length (0.15 um). Its drain follows VDEEP through C4, and at that length
 drain-induced barrier lowering moves the gate voltage by 70 to 90 mV per volt of drain. The 0.3 V ripple of
 VDEEP put 47 mV of ripple on VNEG, and the slow settling of VDEEP a drift of 35 mV over a conversion. At 0.5 um the
 shift is 13 mV per volt, and the drift at tt fell to 3 mV.
