@@ -84,16 +84,17 @@ RCPYB cpyb_src cpyb 200
 * probe tones, 0.2 mV each from 900 ns, after the copy has settled
 * Every tone lies on the 0.5 MHz grid of the 2 us window from 1 us, and no two
 * differ by a multiple of 5 MHz, so neither the pump's harmonics nor their mixing
-* products fall on a tone.
-VT1 tone1 0 sin(0 0.2m 4meg 900n)
-VT2 tone2 tone1 sin(0 0.2m 7meg 900n)
-VT3 tone3 tone2 sin(0 0.2m 11.5meg 900n)
-VT4 tone4 tone3 sin(0 0.2m 17.5meg 900n)
-VT5 tone5 tone4 sin(0 0.2m 25.5meg 900n)
-VT6 tone6 tone5 sin(0 0.2m 38meg 900n)
-VT7 tone7 tone6 sin(0 0.2m 58.5meg 900n)
-VT8 tone8 tone7 sin(0 0.2m 91meg 900n)
-VT9 probe tone8 sin(0 0.2m 139.5meg 900n)
+* products fall on a tone. The grid holds nine such tones, and the lowest reach the
+* auto-zero loop's crossover near 2 MHz at ss_cold.
+VT1 tone1 0 sin(0 0.2m 1.5meg 900n)
+VT2 tone2 tone1 sin(0 0.2m 3meg 900n)
+VT3 tone3 tone2 sin(0 0.2m 4meg 900n)
+VT4 tone4 tone3 sin(0 0.2m 5.5meg 900n)
+VT5 tone5 tone4 sin(0 0.2m 9.5meg 900n)
+VT6 tone6 tone5 sin(0 0.2m 16meg 900n)
+VT7 tone7 tone6 sin(0 0.2m 27meg 900n)
+VT8 tone8 tone7 sin(0 0.2m 43.5meg 900n)
+VT9 probe tone8 sin(0 0.2m 72.5meg 900n)
 
 * follow, light load, at 0.8 V and 8 mV
 VLF1 src_follow probe dc 0.8 ac 1

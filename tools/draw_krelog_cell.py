@@ -94,16 +94,12 @@ def main(path):
     mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
 
     # follower input selection
-    # Each switch is twice the minimum, so that minimum dummies are half size. The dummies on the held side give
-    # back the channel charge that a closing switch takes from the holder, and those on FIN keep an opening
-    # switch from kicking FIN while it floats.
-    for source, gate in (("A", "FA"), ("B", "FB"), ("VS", "FV")):
-        tg(sheet, f"S{gate}", "FIN", source, gate, f"{gate}_B", 0.84, 0.84,
-           "FIN shares its charge with the holder" if source == "A" else "")
-        for side, node in (("H", source), ("I", "FIN")):
-            mos(sheet, "n", f"D{gate}{side}N", node, f"{gate}_B", node, "VSSA", 0.42,
-                note="half-size dummies on both sides" if source == "A" and side == "H" else "")
-            mos(sheet, "p", f"D{gate}{side}P", node, gate, node, "VDDA", 0.42)
+    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42, "minimum: FIN shares its charge with the holder")
+    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.42, 0.42)
+    tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.84, 0.84, "twice the minimum, so that a minimum dummy is half size")
+    mos(sheet, "n", "DFVN", "VS", "FV_B", "VS", "VSSA", 0.42,
+        note="half-size dummies: the opening must not move the sampled input after offset storage")
+    mos(sheet, "p", "DFVP", "VS", "FV", "VS", "VDDA", 0.42)
     wire_load(sheet, "CWIREFIN", "FIN", "3f", "wire-load estimate: FIN kept short beside the follower")
     wire_load(sheet, "CWIREF", "F", "100f", "wire-load estimate: follower output bus")
 
