@@ -4,7 +4,9 @@ Design review
 Before design work the plan was reviewed against the requirements alone, by working concrete cases through it by
 hand. The table keeps each finding, its severity, the
 fix that the design carries (or the reason there is none) and the bench or run that covers it. Findings DR-10
-onwards came from a second reading of the plan and from the first simulations of the whole converter.
+onwards came from a second reading of the plan and from the first simulations of the whole converter, and
+DR-22 onwards from a review of the first cut at 8 mV, with decks that saved the held nodes and the follower's
+internal nodes over whole conversions.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +104,10 @@ onwards came from a second reading of the plan and from the first simulations of
      - The follower's sink bias flows into the negative rail, and a 10 uA pump cannot carry the 30 to 60 uA
        that the output stage needs for its phase margin.
      - serious
-     - Not fixed: the pump has cross-coupled switches and 5.8 pF flying capacitors but does not hold the rail
-       in the converter, so the follower sinks into VSSA for now.
-     - negrail bench, follower_loop (pending)
+     - The pump charges a deep rail (about -1 V) and a flipped follower holds VNEG near -0.5 V above it, so
+       the pump's size sets the start and the deep reservoir takes the ripple (DR-19). It carries the 60 uA
+       sink and draws about 1.4 times that.
+     - negrail (rows ``pump_rail`` to ``rail_fall``), follower_loop on the pump's rail
    * - DR-14
      - PD released with the input at 8 mV: the rail and the bias may be ready only after the first auto-zero
        and offset storage, so the first code is wrong while DONE marks it valid.
@@ -122,15 +125,18 @@ onwards came from a second reading of the plan and from the first simulations of
        phase came from a gated delay line, so it never ran in the converter. The sink into VSSA is in triode
        for every held value below 0.2 V.
      - fatal
-     - Not fixed yet. The pump phases left the phase decoder with the K delay line and are to return decoded
-       from the clock in every cycle, with the output bias set by the phase margin alone.
-     - negrail (stretch row ``pump_rail``), inject and wake at 8 mV (pending)
+     - The phase decoder toggles the pump's phases at every rising edge of the clock, and krelog_negrail is in
+       the analog top. The output bias is 60 uA at tt, the least that keeps 60 degrees into the trial-2 load
+       with 0.45 pF of compensation.
+     - negrail driven by the logic's phases with the follower as its load, running, inject and wake at 8 mV
    * - DR-17
      - 8 mV at tt: the preamp's offset storage ended while F was still 2.3 mV above VS, so about 16 LSB of
        threshold was stored.
      - fatal
-     - Not fixed yet: the rail ready before the first auto-zero and offset storage ending after F settles.
-     - wake and inject at 8 mV (pending)
+     - The rail is below -0.3 V about 80 ns after release, long before the first auto-zero. F follows VS
+       within 0.01 mV for the last 20 ns of offset storage at 8 mV (tt, schematic). A second cause of the
+       same threshold error, the input switch's charge on VS after offset storage, is DR-25.
+     - wake and inject at 8 mV
    * - DR-18
      - One sixteen-level run cost 45.6 CPU minutes at tt, 80 % of it in the drivers, so five transistor rows
        were left out of CI.
@@ -144,15 +150,19 @@ onwards came from a second reading of the plan and from the first simulations of
      - PD released at 8 mV: an unregulated pump that sits at -0.3 V through its own output resistance cannot
        both start within 220 ns and keep its ripple near 30 mV.
      - fatal
-     - Not fixed yet: the rail is to be regulated, or pumped well below -0.3 V and clamped.
-     - wake at 8 mV, negrail with the follower as load (pending)
+     - The pump charges a deep rail with a 20 pF reservoir, and an NMOS flipped follower holds VNEG at the
+       level where a reference device with its gate on VSSA conducts 50 nA, so the level is set apart from
+       the pump's ripple. VNEG is below -0.3 V 72 to 82 ns after release, and its drift over a conversion
+       moves F by less than 5 uV at every corner (negrail bench, 80 uA load).
+     - negrail rows ``rail_top``, ``rail_drift``; wake at 8 mV
    * - DR-20
      - 8 mV at tt: a pump transfer at the falling edge steps VNEG by 60 mV and leaves 60 to 70 uV on F when
        the last copy switch opens.
      - serious
-     - Not fixed yet: transfers are to start at least 5 ns after the rising edge and end at least 30 ns before
-       the falling edge.
-     - inject at 8 mV (pending)
+     - Each plate driver delays its phase through a poly resistor and two capacitor units, so the one transfer
+       of a cycle runs 6 to 19 ns after the rising edge at every corner, and the transfer goes into the deep
+       rail, not into VNEG. At ff_hot F still moves by about 0.1 mV within 10 ns of the falling edge (open).
+     - negrail rows ``pump_window_start``, ``pump_window_end``, ``rail_fall``; inject at 8 mV
    * - DR-21
      - A 60 degree margin at 40 MHz into 3.2 pF needs about 40 uA per output device at ss_cold and 59 uA at
        tt, so the pump draws about 86 uA; the run bound held only at tt.
@@ -160,3 +170,65 @@ onwards came from a second reading of the plan and from the first simulations of
      - Pump budget 90 uA and the active current measured on transistors; the run bound is checked at every
        corner.
      - running, rusage of every conv16 run
+   * - DR-22
+     - Held values below 0.2 V (codes 0 to 179): the output sink into VSSA is in triode (its Vdsat is about
+       0.19 V). At 80 mV it carried 43 uA instead of 75 uA, the copy rang to 89.6 mV and stood 2.2 mV low.
+     - fatal
+     - The sink returns to VNEG, below -0.45 V at every corner, so it keeps at least 0.25 V above Vdsat.
+       With the rail the copies into the trial-2 load end within 0.01 mV of the holder at 14 mV (tt).
+     - follower_loop cases at 8 mV on the pump's rail, inject
+   * - DR-23
+     - With the rail below -0.6 V: the follower's park switch from the sink gate to VNEG has its gate on
+       VSSA when running, so it conducts and pulls the sink off. The loop gain at 8 mV fell to 10 dB at
+       ff_hot with VNEG at -0.9 V.
+     - serious
+     - The switch is removed. In power-down VBP is parked at VDDA, the sink's bias device stops, and the
+       diode discharges the sink gate to VNEG, which the rail returns to VSSA.
+     - follower_loop ``gain_db_8mv``, parked
+   * - DR-24
+     - Copies of a holder near 10 mV (trials 4 to 8): the wide copy switch's charge on the F side kicked F by
+       3.5 mV, and the follower rang back through the last switch, so the target stood 0.3 mV high when the
+       last switch opened, about +2 LSB a trial.
+     - serious
+     - Half-size dummies on the F side of the wide switch, and the last switch's dummy trimmed to 1.4 um for
+       the charge split at 10 mV. The trials from 14 mV down end within 0.01 mV of the ideal share (tt).
+     - inject at 8 mV, conv16
+   * - DR-25
+     - 8 mV, trials 1 to 3: VS fell by 0.16 to 0.25 mV for good. A preamp alone, with F swung from 8 mV to
+       0.8 V and back, moved VS by 5 uV, so kickback was not the cause. The follower's input switch to VS
+       opens 3 ns into trial 1, after offset storage, and its channel charge lands on the 2 pF sampling
+       capacitor. VS also rises by 0.28 % of F through the preamp's input device, which returns with F.
+     - serious
+     - The switch to VS is twice the minimum with minimum (half-size) dummies on VS. VS ends within 0.02 mV of
+       its sampled value (tt, schematic).
+     - inject at 8 mV, wake at 8 mV
+   * - DR-26
+     - A discarded trial at 8 mV: FIN floats between the two input switches and is kicked to -14 mV by the
+       opening switch, and closing onto the holder shares that charge with it (-0.043 mV).
+     - minor
+     - Not fixed. Doubling the holder's input switches with half-size dummies on both sides moved the trials
+       at 8 mV by -0.7 to -1.5 LSB (tt) and was reverted, so the minimum switches stay.
+     - inject ``drift_lsb`` at 8 mV
+   * - DR-27
+     - The follower_loop bench ran its small-signal cases on an ideal -0.3 V rail with the auto-zero
+       capacitors floating, and its copy case loaded 6.2 pF through 4 and 8 um switches. Its phase-wrapped
+       figure also hid an unstable auto-zero loop at 0.8 V, ss_cold, where the minimum switch on the stored
+       output put a pole near 3 MHz.
+     - serious
+     - The bench runs each case on its own pump driven like the top, after a real auto-zero, into the cell's
+       trial-2 load built from the cell's devices, and reads the margins from a multi-tone transient. The
+       auto-zero switches are 2 um, which brought that loop to 91 degrees.
+     - follower_stability, copy_settle and follower_gain_8mv
+   * - DR-28
+     - No sizing reason was given for the output sink's bias or its Vdsat, nor for the rail.
+     - minor
+     - The schematics carry them: the sink's 60 uA is the pump's load and the least for 60 degrees with
+       0.45 pF, and its Vdsat sets the rail's top at -0.3 V.
+     - review of the schematics
+   * - DR-29
+     - ff_hot, output at 8 mV: the LVT input pair sits 0.17 V from its drain, inside triode, and the loop gain
+       falls to 31 to 33 dB against 68 dB at 0.8 V.
+     - minor
+     - Not fixed. A lower cascode bias on the folding node raised it only to 44 dB before the fold sinks lost
+       their own headroom at ss_cold.
+     - follower_loop ``gain_db_8mv`` (goal, pending)
