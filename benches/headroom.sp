@@ -22,12 +22,15 @@ edrn rep_d 0 xpre.tail1 0 1
 xrep rep_d vbp rep_s vdda sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* follower at the top of the range, sinking rail on VSSA as in the analog top
+* follower at the top of the range, sinking into the pump's rail as in the analog top
+vpp pump_p 0 pulse(0 {pvd} 0 0.3n 0.3n 99.7n 200n)
+vpn pump_n 0 pulse({pvd} 0 0 0.3n 0.3n 99.7n 200n)
+xneg pump_p pump_n pd vneg vdda 0 krelog_negrail
 vaz az 0 0
 vazb azb 0 {pvd}
 vfin fin_s 0 {vin}
 rfin fin_s fin 1k
-xfol fin f az azb pd vbp vbn 0 vdda 0 krelog_follower
+xfol fin f az azb pd vbp vbn vneg vdda 0 krelog_follower
 cf f 0 150f
 
 * replica of the follower tail at its own terminal voltages

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(pair_w=10, pair_l=0.5, degen_l=4, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
+SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
              cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=6, clamp_w=1, replica_w=0.67, clamp=1, comp_w=15, null_l=14, hold_w=15,
              az_switch_w=2)
 
@@ -50,7 +50,7 @@ def main(path, sizes):
         note=f"tail, {10 * s['tail_units']} uA, low Vdsat for the 0.8 V input")
     mos(sheet, "pl", "M2", "FL", "INM", "SL", "TAIL", s["pair_w"], s["pair_l"], note="LVT, body on the tail")
     mos(sheet, "pl", "M3", "FR", "FIN", "SR", "TAIL", s["pair_w"], s["pair_l"])
-    resistor(sheet, "R1", "TAIL", "SL", s["degen_l"], "degeneration raises I/gm for slew")
+    resistor(sheet, "R1", "TAIL", "SL", s["degen_l"], "degeneration raises I/gm for slew, short for the tail headroom at 0.8 V")
     resistor(sheet, "R2", "TAIL", "SR", s["degen_l"])
 
     # auxiliary nulling pair

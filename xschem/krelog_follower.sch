@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 980 430 0 1 {name=l57 lab=FR}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l58 lab=FIN}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l59 lab=SR}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l60 lab=TAIL}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1440 400 0 0 {name=R1 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 400 0 0 {name=R1 W=0.69 L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 430 0 0 {name=l61 lab=SL}
 C {devices/lab_pin.sym} 1440 370 0 0 {name=l62 lab=TAIL}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l63 lab=VDDA}
-T {degeneration raises I/gm for slew} 1380 445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1920 400 0 0 {name=R2 W=0.69 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {degeneration raises I/gm for slew, short for the tail headroom at 0.8 V} 1380 445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 400 0 0 {name=R2 W=0.69 L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l64 lab=SR}
 C {devices/lab_pin.sym} 1920 370 0 0 {name=l65 lab=TAIL}
 C {devices/lab_pin.sym} 1900 400 0 0 {name=l66 lab=VDDA}
