@@ -83,7 +83,7 @@ foreach bit code7 code6 code5 code4 code3 code2 code1 code0
   let level = -1
   meas tran level find v($bit) at=first_done+2n
   let code = code + weight * (level gt 0.9)
-  let ok = ok & (level ge 0)
+  let ok = ok & (level gt -0.5)
   let weight = weight / 2
 end
 

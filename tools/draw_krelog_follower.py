@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
-             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=6, clamp_w=1, replica_w=0.67, clamp=1, comp_w=15, null_l=14, hold_w=15,
+             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=14, hold_w=15,
              az_switch_w=2)
 
 
@@ -79,20 +79,20 @@ def main(path, sizes):
     # output stage
     mos(sheet, "p", "M15", "F", "A", "VDDA", "VDDA", s["out_w"], s["out_l"], note="output source")
     mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"],
-        note="output sink, 60 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V")
+        note="output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V")
     mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA, parked by VBPL")
     mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1,
         note="p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail")
     if s["clamp"]:
         # clamp on the output gate
-        mos(sheet, "p", "M19", "VCL", "VBPL", "VDDA", "VDDA", 4, 1, note="10 uA for the clamp level")
+        mos(sheet, "p", "M19", "VCL", "VBPL", "VDDA", "VDDA", 2, 1, note="5 uA for the clamp level")
         mos(sheet, "n", "M20", "VCL", "VCL", "RR", "VSSA", s["clamp_w"], 0.15)
         mos(sheet, "p", "M21", "RR", "RR", "VDDA", "VDDA", s["replica_w"], s["out_l"],
             note="replica of M15 at 1/120 of its width")
-        mos(sheet, "n", "M22", "RR", "VBNL", "VSSA", "VSSA", 2, 1, 2, note="20 uA")
+        mos(sheet, "n", "M22", "RR", "VBNL", "VSSA", "VSSA", 2, 1, note="10 uA, so the replica carries 5 uA")
         mos(sheet, "n", "M23", "VDDA", "VCL", "A", "VSSA", s["clamp_w"], 0.15,
             note="holds A near the level of 120 times the replica current, so a forced output recovers fast")
-    mim(sheet, "C3", "CZ", "F", 1, "Miller compensation, 0.45 pF: 60 degrees into the trial-2 load with the 60 uA sink",
+    mim(sheet, "C3", "CZ", "F", 1, "Miller compensation, 0.51 pF: 60 degrees into the trial-2 load with the 50 uA sink",
         s["comp_w"], s["comp_w"])
     resistor(sheet, "R3", "A", "CZ", s["null_l"], "nulling resistor, its zero adds 3 to 6 degrees there")
     wire_load(sheet, "C4", "F", "40f", "wire-load estimate, with the bottom plate of C3")

@@ -200,12 +200,12 @@ C {devices/lab_pin.sym} 1420 1000 0 0 {name=l128 lab=A}
 C {devices/lab_pin.sym} 1460 970 0 1 {name=l129 lab=VDDA}
 C {devices/lab_pin.sym} 1460 1000 0 1 {name=l130 lab=VDDA}
 T {output source} 1380 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=M16 L=1 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=M16 L=1 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l131 lab=F}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l132 lab=NG}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l133 lab=VNEG}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l134 lab=VNEG}
-T {output sink, 60 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V} 1860 1045 0 0 0.18 0.18 {}
+T {output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V} 1860 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l135 lab=NG}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l136 lab=VBPL}
@@ -218,12 +218,12 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l140 lab=NG}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l141 lab=VNEG}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l142 lab=VNEG}
 T {p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail} -60 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=M19 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l143 lab=VCL}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l144 lab=VBPL}
 C {devices/lab_pin.sym} 500 1170 0 1 {name=l145 lab=VDDA}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l146 lab=VDDA}
-T {10 uA for the clamp level} 420 1245 0 0 0.18 0.18 {}
+T {5 uA for the clamp level} 420 1245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l147 lab=VCL}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l148 lab=VCL}
@@ -235,22 +235,22 @@ C {devices/lab_pin.sym} 1420 1200 0 0 {name=l152 lab=RR}
 C {devices/lab_pin.sym} 1460 1170 0 1 {name=l153 lab=VDDA}
 C {devices/lab_pin.sym} 1460 1200 0 1 {name=l154 lab=VDDA}
 T {replica of M15 at 1/120 of its width} 1380 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=M22 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=M22 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1940 1170 0 1 {name=l155 lab=RR}
 C {devices/lab_pin.sym} 1900 1200 0 0 {name=l156 lab=VBNL}
 C {devices/lab_pin.sym} 1940 1230 0 1 {name=l157 lab=VSSA}
 C {devices/lab_pin.sym} 1940 1200 0 1 {name=l158 lab=VSSA}
-T {20 uA} 1860 1245 0 0 0.18 0.18 {}
+T {10 uA, so the replica carries 5 uA} 1860 1245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l159 lab=VDDA}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l160 lab=VCL}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l161 lab=A}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l162 lab=VSSA}
 T {holds A near the level of 120 times the replica current, so a forced output recovers fast} 2340 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l163 lab=CZ}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l164 lab=F}
-T {Miller compensation, 0.45 pF: 60 degrees into the trial-2 load with the 60 uA sink} -60 1445 0 0 0.18 0.18 {}
+T {Miller compensation, 0.51 pF: 60 degrees into the trial-2 load with the 50 uA sink} -60 1445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 1400 0 0 {name=R3 W=0.69 L=14 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 1430 0 0 {name=l165 lab=CZ}
 C {devices/lab_pin.sym} 480 1370 0 0 {name=l166 lab=A}
