@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=39, plate_n=12, plate_p=8, switch_w=10,
-             replica_mult=110, sink_w=16, sink_l=0.5, reference_w=1)
+SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=39, plate_n=12, plate_p=8, switch_w=10, ground_w=4,
+             replica_mult=110, sink_w=4, sink_l=1, reference_w=1)
 
 MIM_FF_PER_UM2 = 2.0
 BOTTOM_PLATE = 0.025     # estimate, metal3 plate to substrate as a share of the capacitance
@@ -60,8 +60,11 @@ def main(path, sizes):
         wire_load(sheet, f"CW{node}", node, "30f", "wiring and top plate estimate")
 
     # cross-coupled switches into the deep rail
-    mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["switch_w"], note="grounds X1 while X2 is low, 10 um for a recharge well inside the cycle")
-    mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["switch_w"])
+    # The falling plate leads the rising one by 1 to 2 ns, and in that gap the ground switch of the other side
+    # discharges its flying cap into VSSA. The ground switches are kept narrow to limit that loss.
+    mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["ground_w"],
+        note="grounds X1 while X2 is low, 4 um still recharges within the cycle and loses less charge at the edge")
+    mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["ground_w"])
     mos(sheet, "n", "M3", "VDEEP", "X2", "X1", "VDEEP", s["switch_w"],
         note="passes X1 to VDEEP, p-well on VDEEP, about 1 V of gate drive at the end of the transfer")
     mos(sheet, "n", "M4", "VDEEP", "X1", "X2", "VDEEP", s["switch_w"])
@@ -76,7 +79,8 @@ def main(path, sizes):
     mos(sheet, "p", "MI", "Z", "PD", "VDDA", "VDDA", s["reference_w"], 4,
         note="reference current, about 5.5 uA at tt, off in power-down")
     mos(sheet, "n", "MN", "VNEG", "Z", "VDEEP", "VDEEP", s["sink_w"], s["sink_l"],
-        note="sinks the load into VDEEP, low Vdsat for the 0.3 V left at the top of the ripple, p-well on VDEEP")
+        note="sinks the load into VDEEP, 4/1 for a Vgs of 0.9 to 1 V that keeps Z above VNEG, so MR stays saturated "
+        "over the ripple of VDEEP, p-well on VDEEP")
     mim(sheet, "C4", "Z", "VDEEP", 1, f"{farads(s['hold_w']) * 1e12:.0f} pF, dominant pole, holds the gate of MN "
         "on VDEEP through the transfers", s["hold_w"], s["hold_w"])
 

@@ -135,13 +135,13 @@ C {devices/capa.sym} 480 800 0 0 {name=CWX2 value=30f m=1}
 C {devices/lab_pin.sym} 480 770 0 0 {name=l85 lab=X2}
 C {devices/lab_pin.sym} 480 830 0 0 {name=l86 lab=VSSA}
 T {wiring and top plate estimate} 420 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=M1 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l87 lab=X1}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l88 lab=X2}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l89 lab=VSSA}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l90 lab=VSSA}
-T {grounds X1 while X2 is low, 10 um for a recharge well inside the cycle} 900 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M2 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {grounds X1 while X2 is low, 4 um still recharges within the cycle and loses less charge at the edge} 900 845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l91 lab=X2}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l92 lab=X1}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l93 lab=VSSA}
@@ -173,12 +173,12 @@ C {devices/lab_pin.sym} 940 1000 0 0 {name=l110 lab=PD}
 C {devices/lab_pin.sym} 980 970 0 1 {name=l111 lab=VDDA}
 C {devices/lab_pin.sym} 980 1000 0 1 {name=l112 lab=VDDA}
 T {reference current, about 5.5 uA at tt, off in power-down} 900 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MN L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 970 0 1 {name=l113 lab=VNEG}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l114 lab=Z}
 C {devices/lab_pin.sym} 1460 1030 0 1 {name=l115 lab=VDEEP}
 C {devices/lab_pin.sym} 1460 1000 0 1 {name=l116 lab=VDEEP}
-T {sinks the load into VDEEP, low Vdsat for the 0.3 V left at the top of the ripple, p-well on VDEEP} 1380 1045 0 0 0.18 0.18 {}
+T {sinks the load into VDEEP, 4/1 for a Vgs of 0.9 to 1 V that keeps Z above VNEG, so MR stays saturated over the ripple of VDEEP, p-well on VDEEP} 1380 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1000 0 0 {name=C4 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 970 0 0 {name=l117 lab=Z}
 C {devices/lab_pin.sym} 1920 1030 0 0 {name=l118 lab=VDEEP}
