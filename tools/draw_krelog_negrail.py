@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=39, plate_n=12, plate_p=8, switch_w=10, ground_w=4,
+SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=32, plate_n=12, plate_p=8, switch_w=10, ground_w=4,
              replica_mult=110, sink_w=4, sink_l=1, reference_w=1)
 
 MIM_FF_PER_UM2 = 2.0
@@ -82,7 +82,7 @@ def main(path, sizes):
         note="sinks the load into VDEEP, 4/1 for a Vgs of 0.9 to 1 V that keeps Z above VNEG, so MR stays saturated "
         "over the ripple of VDEEP, p-well on VDEEP")
     mim(sheet, "C4", "Z", "VDEEP", 1, f"{farads(s['hold_w']) * 1e12:.0f} pF, dominant pole, holds the gate of MN "
-        "on VDEEP through the transfers", s["hold_w"], s["hold_w"])
+        "on VDEEP through the transfers and lets VNEG recover from one before the falling edge", s["hold_w"], s["hold_w"])
 
     # power-down
     # Z is parked at VDDA, so MN ties VDEEP to VNEG and both return to VSSA through M6.

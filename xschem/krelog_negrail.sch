@@ -179,10 +179,10 @@ C {devices/lab_pin.sym} 1420 1000 0 0 {name=l114 lab=Z}
 C {devices/lab_pin.sym} 1460 1030 0 1 {name=l115 lab=VDEEP}
 C {devices/lab_pin.sym} 1460 1000 0 1 {name=l116 lab=VDEEP}
 T {sinks the load into VDEEP, 4/1 for a Vgs of 0.9 to 1 V that keeps Z above VNEG, so MR stays saturated over the ripple of VDEEP, p-well on VDEEP} 1380 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1000 0 0 {name=C4 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1000 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 970 0 0 {name=l117 lab=Z}
 C {devices/lab_pin.sym} 1920 1030 0 0 {name=l118 lab=VDEEP}
-T {3 pF, dominant pole, holds the gate of MN on VDEEP through the transfers} 1860 1045 0 0 0.18 0.18 {}
+T {2 pF, dominant pole, holds the gate of MN on VDEEP through the transfers and lets VNEG recover from one before the falling edge} 1860 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M5N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 970 0 1 {name=l119 lab=PDB}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l120 lab=PD}
