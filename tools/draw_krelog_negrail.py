@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=32, plate_n=12, plate_p=8, switch_w=10, ground_w=4,
+SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=32, plate_n=12, plate_p=8, switch_w=10, ground_w=3,
              replica_mult=110, sink_w=4, sink_l=1, reference_w=1)
 
 MIM_FF_PER_UM2 = 2.0
@@ -63,7 +63,7 @@ def main(path, sizes):
     # The falling plate leads the rising one by 1 to 2 ns, and in that gap the ground switch of the other side
     # discharges its flying cap into VSSA. The ground switches are kept narrow to limit that loss.
     mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["ground_w"],
-        note="grounds X1 while X2 is low, 4 um still recharges within the cycle and loses less charge at the edge")
+        note="grounds X1 while X2 is low, 3 um still recharges within the cycle and loses less charge at the edge")
     mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["ground_w"])
     mos(sheet, "n", "M3", "VDEEP", "X2", "X1", "VDEEP", s["switch_w"],
         note="passes X1 to VDEEP, p-well on VDEEP, about 1 V of gate drive at the end of the transfer")

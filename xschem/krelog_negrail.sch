@@ -135,13 +135,13 @@ C {devices/capa.sym} 480 800 0 0 {name=CWX2 value=30f m=1}
 C {devices/lab_pin.sym} 480 770 0 0 {name=l85 lab=X2}
 C {devices/lab_pin.sym} 480 830 0 0 {name=l86 lab=VSSA}
 T {wiring and top plate estimate} 420 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 830 0 1 {name=l87 lab=X1}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l88 lab=X2}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l89 lab=VSSA}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l90 lab=VSSA}
-T {grounds X1 while X2 is low, 4 um still recharges within the cycle and loses less charge at the edge} 900 845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {grounds X1 while X2 is low, 3 um still recharges within the cycle and loses less charge at the edge} 900 845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l91 lab=X2}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l92 lab=X1}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l93 lab=VSSA}

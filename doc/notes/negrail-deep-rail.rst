@@ -50,5 +50,5 @@ Ground switch loss at the edge
 
 The falling plate leads the rising one by 1 to 2 ns. In that gap the other flying cap still has its plate low,
 and its ground switch, driven hard by the falling side, discharges it into VSSA. At tt that cost 2.8 pC of the
-11 pC drawn per cycle. The ground switches M1 and M2 are now 4 um instead of 10 um, which still recharges the
-flying caps within the cycle, and the pump draws 98 uA instead of 110 uA at tt.
+11 pC drawn per cycle. The ground switches M1 and M2 are now 3 um instead of 10 um, which still recharges the
+flying caps within the cycle, and the pump draws 96 uA instead of 110 uA at tt (87 uA instead of 114 uA at ss_cold).
