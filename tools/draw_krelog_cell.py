@@ -37,7 +37,7 @@ def main(path):
     # storage capacitors
     for node in "AB":
         mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
-        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.8 unit, set by the trial ratios", length=4)
+        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.6 unit, set by the trial ratios with the load dummies", length=3)
         wire_load(sheet, f"CWIRE{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
         wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
 
@@ -73,11 +73,20 @@ def main(path):
         # bottom plate on the follower or on VSSA
         tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", wide, wide, "charges the plate parasitic")
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
-    tg(sheet, "SBV7", "RB7", "VREF", "HV", "HV_B", 4, 4, "Cr_128 zeroed at VREF for trial 1")
+
+    # Cr_128 zeroed by shorting its plates while B loads
+    # The shared drain strip of the two fingers is on RT7, because every fF on the top plate moves the
+    # trial-1 ratio by about 0.016 LSB. The dummy is on the bottom plate alone, which leaves the plates
+    # within 0.05 mV when the switch opens with both floating.
+    mos(sheet, "nl", "SZ7", "RT7", "L", "RB7", "VSSA", 6, fingers=2,
+        note="6 um LVT: plates within 0.03 mV by the end of the load at ss, -40 C")
+    mos(sheet, "nl", "DZ7", "RB7", "L_B", "RB7", "VSSA", 3, note="half-size dummy")
 
     # load, reset and copy
     for node in "AB":
-        tg(sheet, f"SL{node}", node, "VREF", "L", "L_B", 2, 4, "loads 2.85 pF in 200 ns")
+        mos(sheet, "n", f"SL{node}", node, "L", "VREF", "VSSA", 6, 0.18, fingers=2,
+            note="6 um: B within 0.1 mV in 200 ns at ss, -40 C; 0.18 um leaks 9 times less than 0.15 um")
+        mos(sheet, "n", f"DL{node}", node, "L_B", node, "VSSA", 3, 0.18, note="half-size dummy")
         mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 4, note="resets Cs + Cr_64 in 7 ns")
         tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
            "wide copy: Ron (Cs + Cr_64) settles trial 2")

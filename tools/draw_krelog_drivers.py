@@ -63,9 +63,9 @@ def main(path):
         source, before = tap, delay
 
     # gate pairs of the transmission gates
-    # The load and half-step pairs each drive two switches, so they are twice as wide.
-    pair(sheet, "L", "E_LOAD", 2, "A and B load together")
-    pair(sheet, "HV", "E_HV", 2, "half step and Cr_128 zero together")
+    # The load pair drives both load switches, the Cr_128 short and their dummies.
+    pair(sheet, "L", "E_LOAD", 4, "A, B and Cr_128 load together")
+    pair(sheet, "HV", "E_HV", 1, "half-step element only")
     pair(sheet, "CWA", "E_CWA", 4, "10 um copy switch and its dummies")
     pair(sheet, "CWB", "E_CWB", 4)
     for name in ["CMA", "CMB", "FA", "FB", "FV"]:
