@@ -145,9 +145,9 @@ module krelog_phases (
 
     // Top plates change only while their node is reset or loaded
     // While parked every ratio capacitor is attached and both storage nodes are
-    // reset, so no plate floats with an unknown charge into the first load. A
-    // charge left on Cr_128 sends its top plate above VREF when the load lifts
-    // the bottom plate, where the load switches barely conduct at ss and -40 C.
+    // reset, so no plate floats with an unknown charge into the first load. The
+    // load's plate short drains a charge left on Cr_128, but only near VREF,
+    // where it is slowest.
     assign EN_TA = ATA | {7{PARK}};
     assign EN_TB = ATB | {8{PARK}};
 
