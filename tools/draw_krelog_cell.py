@@ -37,7 +37,8 @@ def main(path):
     # storage capacitors
     for node in "AB":
         mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
-        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.6 unit, set by the trial ratios with the load dummies", length=3)
+        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.5 unit, set by the trial ratios and the load dummies",
+            length=2.4)
         wire_load(sheet, f"CWIRE{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
         wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
 
@@ -75,12 +76,14 @@ def main(path):
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
 
     # Cr_128 zeroed by shorting its plates while B loads
-    # The shared drain strip of the two fingers is on RT7, because every fF on the top plate moves the
-    # trial-1 ratio by about 0.016 LSB. The dummy is on the bottom plate alone, which leaves the plates
-    # within 0.05 mV when the switch opens with both floating.
+    # Every fF on the top plate moves the trial-1 ratio by about 0.016 LSB, so the shared drain strip of the
+    # two fingers is on RT7 and the top-side dummy sits on B, where the storage trim covers it. A carries
+    # the same device with its gate held high.
     mos(sheet, "nl", "SZ7", "RT7", "L", "RB7", "VSSA", 6, fingers=2,
         note="6 um LVT: plates within 0.03 mV by the end of the load at ss, -40 C")
-    mos(sheet, "nl", "DZ7", "RB7", "L_B", "RB7", "VSSA", 3, note="half-size dummy")
+    mos(sheet, "nl", "DZ7", "RB7", "L_B", "RB7", "VSSA", 3, note="half-size dummies")
+    mos(sheet, "nl", "DZ7S", "B", "L_B", "B", "VSSA", 3)
+    mos(sheet, "nl", "DZ7A", "A", "VDDA", "A", "VSSA", 3, note="always on: matches DZ7S")
 
     # load, reset and copy
     for node in "AB":
