@@ -16,40 +16,41 @@ standard-Vt: an LVT load switch would leak about 0.7 nA from VREF into an 8 mV h
 1.7 LSB per microsecond. At 0.18 um length the standard device leaks 9 times less than at 0.15 um, for a third
 more on-resistance.
 
-The switches and dummies add about 9 fF to A and B, which the storage trim gives back (0.6 unit instead of 0.8
-unit). They add about 3 fF to the top plate of Cr_128, which moves trial 1 by about 0.05 LSB and is left for the
-ratio trim. If you resize SZ7, keep its drain strip on RT7 and its dummy on RB7 only: a dummy on the top plate
-costs 0.016 LSB of trial-1 ratio for every fF it adds.
+The switch leaves its channel charge on both plates when it opens, so it carries half-size dummies on the bottom
+plate and on B. The top-side dummy sits on B and not on RT7, because every fF on the top plate moves the trial-1
+ratio by about 0.016 LSB, while B's capacitance is covered by the storage trim. A carries the same device with
+its gate held high, so both storage nodes keep equal capacitance. With the load switches and their dummies, A and
+B gain about 17 fF, and the storage trim gives it back to within 2 fF from 80 mV to 0.8 V (0.5 unit instead of
+0.8 unit). The top plate of Cr_128 still gains about 3 fF from the switch's drain, which moves trial 1 by about
+0.05 LSB and is left for the ratio trim.
 
 Results
 -------
 
 The figures come from a short deck of the whole converter that converts 8 mV and then 0.8 V back to back. They
-are taken at the end of the load (1 ns before it opens) and 2 ns after it opens, against the 0.8 V source.
+are taken against the 0.8 V source 1 ns before the load opens, 2 ns after it opens (A) or 1 ns before trial 1 (B
+and the plates), and at the share of trial 1.
 
-======================  ===========  ===========  ===========  =====================
-Figure                  ss_cold      tt           ff_hot       ss_cold, before
-======================  ===========  ===========  ===========  =====================
-A, end of load          -0.003 mV    0.000 mV     -0.001 mV    -0.81 mV
-A, after opening        -0.008 mV    -0.024 mV    -0.078 mV    -0.91 mV
-B, end of load          -0.055 mV    0.000 mV     -0.001 mV    +35.4 mV
-B, after opening        -0.35 mV     -1.02 mV     -1.49 mV     +36.2 mV
-Plates, end of load     +0.025 mV    0.000 mV     0.000 mV     +70.8 mV
-Plates, after opening   -0.047 mV    -0.044 mV    -0.064 mV    +70.7 mV
-Plates, at the share    -0.021 mV    -0.026 mV    -0.013 mV    +63.3 mV
-======================  ===========  ===========  ===========  =====================
-
-B moves after the opening by the charge that SZ7 leaves on the top plate. The trial-1 copy drives B from the
-follower, so this offset does not reach the candidate.
+========================  ===========  ===========  ===========  =====================
+Figure                    ss_cold      tt           ff_hot       ss_cold, before
+========================  ===========  ===========  ===========  =====================
+A, end of load            -0.003 mV    0.000 mV     -0.001 mV    -0.81 mV
+A, after opening          -0.008 mV    -0.023 mV    -0.071 mV    -0.91 mV
+B, end of load            -0.055 mV    0.000 mV     -0.001 mV    +35.4 mV
+B, before trial 1         -0.065 mV    -0.028 mV    -0.121 mV    +43.5 mV
+Plates, end of load       +0.025 mV    0.000 mV     0.000 mV     +70.9 mV
+Plates, before trial 1    +0.025 mV    -0.001 mV    -0.004 mV    +69.9 mV
+Plates, at the share      -0.001 mV    -0.010 mV    -0.004 mV    +63.3 mV
+========================  ===========  ===========  ===========  =====================
 
 The injection bench gives these trial-1 errors for the conversions that follow another one:
 
 ==========================  ===========  ===========  =====================
 Conversion                  ss_cold      tt           ss_cold, before
 ==========================  ===========  ===========  =====================
-80 mV after 8 mV            +3.01 LSB    -0.84 LSB    +30.5 LSB
-0.8 V after 80 mV           -0.47 LSB    -0.11 LSB    +44.4 LSB
-0.9 V after 0.8 V           -0.51 LSB    -0.06 LSB    +56.5 LSB
+80 mV after 8 mV            +3.04 LSB    -0.81 LSB    +30.5 LSB
+0.8 V after 80 mV           -0.45 LSB    -0.08 LSB    +44.4 LSB
+0.9 V after 0.8 V           -0.47 LSB    -0.03 LSB    +56.5 LSB
 ==========================  ===========  ===========  =====================
 
 What is left at 80 mV does not come from the load, because the plates differ by at most 0.08 mV at the share
