@@ -148,7 +148,7 @@ VZF4 az2_pin_follow_8mv 0 8m
 .save v(fin_follow) v(f_follow) v(fin_follow_8mv) v(f_follow_8mv) v(fin_copy) v(f_copy)
 + v(fin_copy_8mv) v(f_copy_8mv) v(fin_az) v(f_az) v(fin_az_8mv) v(f_az_8mv)
 + v(vneg_follow) v(vneg_follow_8mv) v(vneg_copy)
-+ v(xfollow.xf.az1) v(xfollow.xf.az2) v(xfollow8.xf.az1) v(xfollow8.xf.az2) v(b_copy)
++ v(xfollow.xf.az1) v(xfollow.xf.az2) v(xfollow8.xf.az1) v(xfollow8.xf.az2) v(b_copy) v(b_copy_8mv)
 .control
 set num_threads=1
 set wr_singlescale
@@ -183,6 +183,26 @@ if (abs(target_reset_v) lt 10m) & (last_bad lt 898n)
   print copy_settle_ns
 else
   echo follower_loop: the target was not reset, or the copy had not settled 90 ns after it began
+end
+
+* copy error when the wide switch opens, 42 ns into the copy, in steps of each level
+* At 8 mV a step is 146 uV, so a slow tail of the copy that the 0.72 mV bound above
+* hides is several steps there.
+let copy_target_08 = 1e3
+let copy_input_08 = -1e3
+let copy_target_8m = 1e3
+let copy_input_8m = -1e3
+meas tran copy_target_08 find v(b_copy) at=850n
+meas tran copy_input_08 find v(fin_copy) at=850n
+meas tran copy_target_8m find v(b_copy_8mv) at=850n
+meas tran copy_input_8m find v(fin_copy_8mv) at=850n
+let copy_err_08_lsb = (copy_target_08 - copy_input_08) / (0.8 * 0.0182)
+let copy_err_8mv_lsb = (copy_target_8m - copy_input_8m) / (8m * 0.0182)
+if (abs(copy_err_08_lsb) lt 1e3) & (abs(copy_err_8mv_lsb) lt 1e3)
+  let copy_err_lsb = max(abs(copy_err_08_lsb), abs(copy_err_8mv_lsb))
+  print copy_err_08_lsb copy_err_8mv_lsb copy_err_lsb
+else
+  echo follower_loop: the copy error was not measured
 end
 
 * stored zero of the follow cases

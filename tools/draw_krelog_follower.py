@@ -10,7 +10,7 @@ from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
              cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=14, hold_w=15,
-             az_switch_w=2)
+             az_switch_w=1)
 
 
 def resistor(sheet, name, plus, minus, length, note=""):
@@ -101,7 +101,9 @@ def main(path, sizes):
     # auto-zero switches
     tg(sheet, "S1", "F", "INM", "AZ_B", "AZ", "feedback when following")
     tg(sheet, "S2", "FIN", "INM", "AZ", "AZ_B", "both inputs on FIN in auto-zero")
-    tg(sheet, "S3", "F", "AZ1", "AZ", "AZ_B", "samples the output, 2 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop", s["az_switch_w"])
+    tg(sheet, "S3", "F", "AZ1", "AZ", "AZ_B", "samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the "
+       "auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short",
+       s["az_switch_w"])
     tg(sheet, "S4", "FIN", "AZ2", "AZ", "AZ_B", "samples the input in auto-zero", s["az_switch_w"])
 
     sheet.write(path)

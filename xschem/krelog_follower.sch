@@ -286,24 +286,24 @@ C {devices/lab_pin.sym} 500 1630 0 1 {name=l184 lab=FIN}
 C {devices/lab_pin.sym} 460 1600 0 0 {name=l185 lab=AZ_B}
 C {devices/lab_pin.sym} 500 1570 0 1 {name=l186 lab=INM}
 C {devices/lab_pin.sym} 500 1600 0 1 {name=l187 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=S3N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=S3N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l188 lab=F}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l189 lab=AZ}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l190 lab=AZ1}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l191 lab=VSSA}
-T {samples the output, 2 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop} 900 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=S3P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short} 900 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=S3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 1630 0 1 {name=l192 lab=F}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l193 lab=AZ_B}
 C {devices/lab_pin.sym} 1460 1570 0 1 {name=l194 lab=AZ1}
 C {devices/lab_pin.sym} 1460 1600 0 1 {name=l195 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1600 0 0 {name=S4N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1600 0 0 {name=S4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1940 1570 0 1 {name=l196 lab=FIN}
 C {devices/lab_pin.sym} 1900 1600 0 0 {name=l197 lab=AZ}
 C {devices/lab_pin.sym} 1940 1630 0 1 {name=l198 lab=AZ2}
 C {devices/lab_pin.sym} 1940 1600 0 1 {name=l199 lab=VSSA}
 T {samples the input in auto-zero} 1860 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=S4P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=S4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1630 0 1 {name=l200 lab=FIN}
 C {devices/lab_pin.sym} 2380 1600 0 0 {name=l201 lab=AZ_B}
 C {devices/lab_pin.sym} 2420 1570 0 1 {name=l202 lab=AZ2}
