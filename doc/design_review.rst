@@ -104,9 +104,9 @@ internal nodes over whole conversions.
      - The follower's sink bias flows into the negative rail, and a 10 uA pump cannot carry the 30 to 60 uA
        that the output stage needs for its phase margin.
      - serious
-     - The pump charges a deep rail (about -1 V) and a flipped follower holds VNEG near -0.5 V above it, so
-       the pump's size sets the start and the deep reservoir takes the ripple (DR-19). It carries the 60 uA
-       sink and draws about 1.4 times that.
+     - The pump charges a deep rail (about -1.2 V) and a flipped follower holds VNEG near -0.55 V above it,
+       so the pump's size sets the start and the deep reservoir takes the ripple (DR-19). It carries the
+       follower's 50 uA sink and its own reference and draws 1.37 to 1.46 times that.
      - negrail (rows ``pump_rail`` to ``rail_fall``), follower_loop on the pump's rail
    * - DR-14
      - PD released with the input at 8 mV: the rail and the bias may be ready only after the first auto-zero
@@ -126,8 +126,8 @@ internal nodes over whole conversions.
        for every held value below 0.2 V.
      - fatal
      - The phase decoder toggles the pump's phases at every rising edge of the clock, and krelog_negrail is in
-       the analog top. The output bias is 60 uA at tt, the least that keeps 60 degrees into the trial-2 load
-       with 0.45 pF of compensation.
+       the analog top. The output bias is 50 uA at tt, set by the active current, with 0.51 pF of
+       compensation for 64 to 66 degrees into the trial-2 load.
      - negrail driven by the logic's phases with the follower as its load, running, inject and wake at 8 mV
    * - DR-17
      - 8 mV at tt: the preamp's offset storage ended while F was still 2.3 mV above VS, so about 16 LSB of
@@ -152,16 +152,17 @@ internal nodes over whole conversions.
      - fatal
      - The pump charges a deep rail with a 20 pF reservoir, and an NMOS flipped follower holds VNEG at the
        level where a reference device with its gate on VSSA conducts 50 nA, so the level is set apart from
-       the pump's ripple. VNEG is below -0.3 V 72 to 82 ns after release, and its drift over a conversion
-       moves F by less than 5 uV at every corner (negrail bench, 80 uA load).
+       the pump's ripple. VNEG is below -0.3 V within 180 ns of release at every corner, and its drift over a
+       conversion moves F by less than 0.03 uV (negrail bench, sink sized for 60 uA).
      - negrail rows ``rail_top``, ``rail_drift``; wake at 8 mV
    * - DR-20
      - 8 mV at tt: a pump transfer at the falling edge steps VNEG by 60 mV and leaves 60 to 70 uV on F when
        the last copy switch opens.
      - serious
      - Each plate driver delays its phase through a poly resistor and two capacitor units, so the one transfer
-       of a cycle runs 6 to 19 ns after the rising edge at every corner, and the transfer goes into the deep
-       rail, not into VNEG. At ff_hot F still moves by about 0.1 mV within 10 ns of the falling edge (open).
+       of a cycle runs 6 to 14 ns after the rising edge at every corner, and the transfer goes into the deep
+       rail, not into VNEG. F moves 2 to 3 uV within 10 ns of the falling edge at tt and ss_cold and 8 uV at
+       ff_hot, against 7 uV (open at ff_hot).
      - negrail rows ``pump_window_start``, ``pump_window_end``, ``rail_fall``; inject at 8 mV
    * - DR-21
      - A 60 degree margin at 40 MHz into 3.2 pF needs about 40 uA per output device at ss_cold and 59 uA at
@@ -216,14 +217,16 @@ internal nodes over whole conversions.
        output put a pole near 3 MHz.
      - serious
      - The bench runs each case on its own pump driven like the top, after a real auto-zero, into the cell's
-       trial-2 load built from the cell's devices, and reads the margins from a multi-tone transient. The
-       auto-zero switches are 2 um, which brought that loop to 91 degrees.
+       trial-2 load built from the cell's devices, and reads the margins from a multi-tone transient. It also
+       prints the copy's error when the wide switch opens, in steps of 8 mV and of 0.8 V. The auto-zero
+       switches are 1 um, which brought that loop to 75 degrees at ss_cold. At 2 um the switch on the stored
+       output coupled F onto it, and copies near 10 mV fell 0.25 mV short.
      - follower_stability, copy_settle and follower_gain_8mv
    * - DR-28
      - No sizing reason was given for the output sink's bias or its Vdsat, nor for the rail.
      - minor
-     - The schematics carry them: the sink's 60 uA is the pump's load and the least for 60 degrees with
-       0.45 pF, and its Vdsat sets the rail's top at -0.3 V.
+     - The schematics carry them: the sink's 50 uA is the pump's load and so part of the active current, its
+       compensation holds 60 degrees with it, and its Vdsat sets the rail's top at -0.3 V.
      - review of the schematics
    * - DR-29
      - ff_hot, output at 8 mV: the LVT input pair sits 0.17 V from its drain, inside triode, and the loop gain
