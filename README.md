@@ -26,8 +26,8 @@ code is floor(N + 1/2).
         |      4 2 1 units, 53 fF   |
         +----FIN--------F-----------+
               |         ^
-              +-[krelog_follower]       [krelog_bias] --> VBP VBN
-                        |
+              +-[krelog_follower]<--VNEG--[krelog_negrail]<-- pump phases
+                        |               [krelog_bias] --> VBP VBN
                  F --[krelog_preamp]--[krelog_latch]--> DP DN Q
                  VS ----^
 ```
@@ -40,7 +40,7 @@ code is floor(N + 1/2).
 | krelog_preamp | xschem | Three-stage LVT PMOS-input preamp with output offset storage |
 | krelog_latch | xschem | StrongARM latch with return-to-zero outputs and an SR stage |
 | krelog_bias | xschem | Beta-multiplier bias with start-up and power-down |
-| krelog_negrail | xschem | Charge pump for the follower's sinking rail (not yet used in the top) |
+| krelog_negrail | xschem | Charge pump into a deep rail and a flipped follower that holds the follower's sinking rail VNEG near -0.55 V |
 | krelog_drivers | xschem | Delay line of seven taps and the gate buffer of every switch |
 | krelog_analog | SPICE | Analog top of the blocks above |
 | krelog_seq, krelog_phases | SystemVerilog | Conversion and wake-up sequencer, and the decoder of switch phases |
@@ -90,10 +90,12 @@ The sixteen codes at tt and at ff_hot are 179, 184, 190, 195, 200, 205, 210, 215
 205, 210, 215, 220, 225, 230, 236, 241, 246, 251 and 255). Each mismatch sample prints the sum of its sixteen
 held values beside the codes, and these sums spread from 6986 mV to 7012 mV over the eight samples.
 
-The follower's stability, gain and settling figures come from its own bench, which runs on an ideal -0.3 V rail
-with the auto-zero capacitors floating, so they are design targets rather than figures of the converter, which
-has no rail yet. The comparator and the pump are likewise measured on their own benches with ideal gate edges
-or clocks. Figures marked "hand run" come from single runs of the benches in `benches/model` by the make
+The follower's stability, gain and settling figures come from its own bench, in which every case sinks into
+its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
+load built from the cell's devices. The phase margins come from a multi-tone transient, and only the 1 kHz
+loop gain from an AC run, on the rail's mean level. The negative rail's figures come from its own bench on the
+logic's pump phases, with the follower at 8 mV as its load. The comparator is measured on its own bench with
+ideal gate edges. Figures marked "hand run" come from single runs of the benches in `benches/model` by the make
 targets `model-bench` and `model-agreement` on the first-cut drivers; they are not part of CI yet.
 
 ## Using it
