@@ -235,3 +235,11 @@ internal nodes over whole conversions.
      - Not fixed. A lower cascode bias on the folding node raised it only to 44 dB before the fold sinks lost
        their own headroom at ss_cold.
      - follower_loop ``gain_db_8mv`` (goal, pending)
+   * - DR-30
+     - 0.8 V at ss_cold, trial 2 after a discard: the minimum input switch onto the holder barely conducts
+       near 0.8 V, and the charge that the input pair's gate takes while F slews up lifted FIN to 0.97 V.
+       The target followed, candidates near 0.8 V were kept, and the code was 248.
+     - fatal
+     - The NMOS of the holders' input switches is LVT at the minimum size. The copy near 0.8 V at ss_cold is
+       still about 4 mV short when the wide switch opens (copy_settle goal).
+     - conv16 and inject at ss_cold

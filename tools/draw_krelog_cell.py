@@ -15,8 +15,8 @@ BOTTOM_PLATE_FF = 2.0    # estimate per unit, metal3 plate to substrate
 TOP_PLATE_FF = 0.05      # estimate per unit, capm plate and its via stack
 
 
-def tg(sheet, name, a, b, gate, gate_b, wn, wp, note=""):
-    mos(sheet, "n", f"{name}N", a, gate, b, "VSSA", wn, note=note)
+def tg(sheet, name, a, b, gate, gate_b, wn, wp, note="", nmos="n"):
+    mos(sheet, nmos, f"{name}N", a, gate, b, "VSSA", wn, note=note)
     mos(sheet, "p", f"{name}P", a, gate_b, b, "VDDA", wp)
 
 
@@ -106,8 +106,10 @@ def main(path):
     mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
 
     # follower input selection
-    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42, "minimum: FIN shares its charge with the holder")
-    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.42, 0.42)
+    tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42,
+       "minimum: FIN shares its charge with the holder; LVT NMOS, because near 0.8 V at ss_cold the standard "
+       "gate let the follower's own input charge lift FIN by 0.18 V", nmos="nl")
+    tg(sheet, "SFB", "FIN", "B", "FB", "FB_B", 0.42, 0.42, nmos="nl")
     tg(sheet, "SFV", "FIN", "VS", "FV", "FV_B", 0.84, 0.84, "twice the minimum, so that a minimum dummy is half size")
     mos(sheet, "n", "DFVN", "VS", "FV_B", "VS", "VSSA", 0.42,
         note="half-size dummies: the opening must not move the sampled input after offset storage")
