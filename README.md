@@ -51,44 +51,53 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 ## Results
 
 Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `.ci/run` on a clean
-clone of the project (commit c204d82, 21 December 2026, 40 minutes of wall time on eight cores) unless the row
+clone of the project (commit b54a5f7, 21 December 2026, 46 minutes of wall time on eight cores) unless the row
 says otherwise. The table lists every row of the specification and the project's own design targets; the
 reasons for each open row are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 | --- | --- | --- | --- | --- | --- |
-| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.25 | 2.12 | 1.25 | met at tt and ff_hot, open at ss_cold |
-| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.25 in every sample | | | met |
-| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 5.70 | 44.5 | 8.07 | open |
-| follower_stability: worst phase margin | 60 deg min | 68.4 | 72.3 | 56.9 | open at ff_hot |
+| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 2.12 | 2.87 | 2.12 | open, codes one step high (two at ss_cold) |
+| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.50 to 2.12 | | | open |
+| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 1.39 | 1.90 | 1.98 | open |
+| follower_stability: worst phase margin | 60 deg min | 65.3 | 65.8 | 63.7 | met |
 | bias_startup: start-up after PD release or supply ramp | 500 ns | 170 | 173 | 163 | met |
-| follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 290 | 44 | 536 | open at ss_cold |
+| follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 307 | 59 | 554 | met |
 | preamp_headroom | 50 mV min | 325 | 100 | 549 | met |
-| parked: VDDA current, PD high, clock stopped | 1 uA | 0.003 | 0.001 | 0.72 | met |
-| wake_up: PD release to the first valid conversion | 2 us | 2.96 | 1.76 | none valid at 8 mV | open at tt and ff_hot |
-| running: active current at 10 MHz | 400 uA | 312 | | | met |
-| wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, hand run on the first-cut drivers |
-| model_agreement: model against transistor codes | 1 LSB | 2 | | | open, hand run on the first-cut drivers |
+| parked: VDDA current, PD high, clock stopped | 1 uA | 0.004 | 0.002 | 0.72 | met |
+| wake_up: PD release to the first valid conversion (8 mV and 0.5 V) | 2 us | 1.76 | 1.76 | 1.76 | met |
+| running: active current at 10 MHz | 400 uA | 387 | | | met |
+| wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, hand run on the first cut |
+| model_agreement: model against transistor codes | 1 LSB | 2 | | | open, hand run on the first cut |
 | sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
 | sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
-| wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first-cut drivers |
-| wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first-cut drivers |
-| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 61 | 100 | 97 | open |
-| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 58 | 66 | 30 | open |
+| wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first cut |
+| wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first cut |
+| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 21 | over 90 | 32 | open at ss_cold |
+| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 56.5 | 57.5 | 32.2 | open |
 | sampler_pedestal (project target): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open |
-| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 5.70 | 44.5 | 8.07 | open |
-| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 7 | 255, 0 | 255, 8 | open below the range |
+| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 1.39 | 1.90 | 1.98 | open |
+| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 0 | 255, 1 | 255, 0 | open at ss_cold |
 | latch_resolve (design target): latch decision on 1 mV | 3 ns | 0.74 | 0.97 | 0.62 | printed |
 | comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | printed |
-| pump_rail (design target): pump output on its own bench | -0.25 V max | -0.58 | -0.47 | -0.54 | printed |
-| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | printed, `signoff sim` runs of commit f511af7 |
+| pump_rail (project target): settled VNEG with the follower as load | -0.25 V max | -0.56 | -0.64 | -0.47 | met |
+| rail_top, rail_floor (project targets): VNEG's highest after the first auto-zero, and its lowest | -0.3, -1.0 V | -0.55, -0.57 | -0.63, -0.65 | -0.46, -0.49 | met |
+| pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 7.5 | 9.8, 9.9 | 6.2, 11.8 | met, see below |
+| pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold |
+| rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.01 | 0.17 | met |
+| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 2.2 | 2.4 | 21.5 | open at ff_hot |
+| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | printed |
 
-The sixteen codes at tt and at ff_hot are 179, 184, 190, 195, 200, 205, 210, 215, 221, 226, 231, 236, 241, 247,
-252 and 255 for levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 184, 189, 195, 200,
-205, 210, 215, 220, 225, 230, 236, 241, 246, 251 and 255). Each mismatch sample prints the sum of its sixteen
-held values beside the codes, and these sums spread from 6986 mV to 7012 mV over the eight samples.
+The sixteen codes at tt are 180, 185, 190, 195, 200, 206, 211, 216, 221, 226, 231, 237, 242, 247, 253 and 255
+for levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 184, 189, 195, 200, 205, 210,
+215, 220, 225, 230, 236, 241, 246, 251 and 255). Each mismatch sample prints the sum of its sixteen held values
+beside the codes, and these sums spread from 7038 mV to 7061 mV over the eight samples (6986 mV to 7012 mV before
+the negative rail went into the top). At 8 mV the codes are 1 at tt, 3 at ss_cold and 0 at ff_hot against an
+ideal 1, and every first conversion after a wake-up agrees with the later ones. The transfer window's end reads
+early at tt and ss_cold, because the measure stops at a 0.15 ns blip at the start of the transfer; read from the
+waveform, the tt window runs from 7.5 ns to 13.9 ns.
 
 The follower's stability, gain and settling figures come from its own bench, in which every case sinks into
 its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
@@ -159,8 +168,10 @@ rows), because their 190 transistors drive the cell's 86 gate lines and a device
 converter than on its own. One sixteen-level run took 938 CPU seconds at tt, 952 at ss_cold and 947 at
 ff_hot (`signoff sim`, commit 08418c1, beside five other simulations), against 2739 at tt before, so it still
 misses the bound of 15 CPU minutes, and the drivers take about 11 of those minutes against a budget of 6. In the
-clean-clone run, where the eleven sixteen-level runs shared the eight cores with each other, each took 1141 to
-1185 CPU seconds and 90,890 to 94,502 time points, and the whole run took 40 minutes of wall time.
+clean-clone run of commit c204d82, where the eleven sixteen-level runs shared the eight cores with each other,
+each took 1141 to 1185 CPU seconds and 90,890 to 94,502 time points, and the whole run took 40 minutes of wall
+time. With the pump and its deep rail in the top (clean-clone run of commit b54a5f7), each took 1317 to 1402
+CPU seconds and 101,244 to 107,678 time points, about 15 % more, and the whole run took 46 minutes.
 
 ## Documents
 
