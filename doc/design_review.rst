@@ -112,8 +112,10 @@ internal nodes over whole conversions.
      - PD released with the input at 8 mV: the rail and the bias may be ready only after the first auto-zero
        and offset storage, so the first code is wrong while DONE marks it valid.
      - serious
-     - The wake bench converts at 8 mV and at a high level and compares each first code with a later one.
-     - wake (pending)
+     - The wake bench converts at 8 mV and at a high level and compares each first code with a later one. With
+       the rail in the top every first conversion agrees with the later ones, and the first valid one ends
+       1.76 us after release at every corner.
+     - wake
    * - DR-15
      - ff_hot, input stepped from 8 mV to 0.8 V after sampling: leakage of the off sampler switch moves VS.
      - serious
@@ -126,8 +128,8 @@ internal nodes over whole conversions.
        for every held value below 0.2 V.
      - fatal
      - The phase decoder toggles the pump's phases at every rising edge of the clock, and krelog_negrail is in
-       the analog top. The output bias is 50 uA at tt, set by the active current, with 0.51 pF of
-       compensation for 64 to 66 degrees into the trial-2 load.
+       the analog top. The output bias is 50 uA at tt, set by the active current (387 uA at tt with the pump),
+       with 0.51 pF of compensation for 64 to 66 degrees into the trial-2 load.
      - negrail driven by the logic's phases with the follower as its load, running, inject and wake at 8 mV
    * - DR-17
      - 8 mV at tt: the preamp's offset storage ended while F was still 2.3 mV above VS, so about 16 LSB of
@@ -161,8 +163,8 @@ internal nodes over whole conversions.
      - serious
      - Each plate driver delays its phase through a poly resistor and two capacitor units, so the one transfer
        of a cycle runs 6 to 14 ns after the rising edge at every corner, and the transfer goes into the deep
-       rail, not into VNEG. F moves 2 to 3 uV within 10 ns of the falling edge at tt and ss_cold and 8 uV at
-       ff_hot, against 7 uV (open at ff_hot).
+       rail, not into VNEG. F moves 2.2 to 2.4 uV within 10 ns of the falling edge at tt and ss_cold but
+       21.5 uV at ff_hot with the 50 uA sink, against 7 uV (open at ff_hot).
      - negrail rows ``pump_window_start``, ``pump_window_end``, ``rail_fall``; inject at 8 mV
    * - DR-21
      - A 60 degree margin at 40 MHz into 3.2 pF needs about 40 uA per output device at ss_cold and 59 uA at
