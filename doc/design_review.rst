@@ -29,9 +29,9 @@ internal nodes over whole conversions.
        frequency falls to 6 to 10 MHz and trial 5 is 3.9 LSB short.
      - fatal
      - Targets are reset to VSSA and the follower output is reset before it follows, so it only sources.
-       The sink into a negative rail is not in the analog top yet: krelog_negrail does not hold its load and
-       the follower sinks into VSSA. Open.
-     - follower_loop ``gain_db_8mv`` goal, negrail bench, wide_range (pending)
+       The sink returns to VNEG from krelog_negrail, -0.47 to -0.64 V (DR-16, DR-19, DR-22). At ff_hot the
+       loop gain at 8 mV is still 32 dB, because the input pair is in triode there (DR-29).
+     - follower_loop ``gain_db_8mv`` goal, negrail bench, wake and inject at 8 mV, wide_range (pending)
    * - DR-3
      - Near 80 mV the trial-1 share moves the follower output by 0.72 V, which must land within 0.48 mV
        before the latch edge.
