@@ -109,7 +109,10 @@ let t_cycle_end = t_edge + 100n
 meas tran slope_min min slope from=$&t_edge to=$&t_cycle_end
 let threshold = 0.02 * slope_min
 meas tran t_on when slope=$&threshold fall=1 from=$&t_edge to=$&t_cycle_end
-meas tran t_off when slope=$&threshold rise=1 from=$&t_on to=$&t_cycle_end
+* The end is the last time the rail still falls that fast, because a short blip of the
+* slope early in the transfer crosses the threshold and would end it too soon.
+let falling = (slope lt threshold) * (time ge t_on) * (time le t_cycle_end)
+let t_off = vecmax(time * falling)
 let window_start_ns = (t_on - t_edge) * 1e9
 let window_end_ns = (t_off - t_edge) * 1e9
 
@@ -136,7 +139,12 @@ let f_rail_uv = abs(drift_mv * sens_uv_mv)
 
 print vneg_v vneg_max_v vneg_min_v ripple_mv vdeep_max_v vdeep_min_v idd_ua load_ua idd_ratio
 print start_ns settle_ns drift_mv f_rail_uv vneg_top_conv_v
-print window_start_ns window_end_ns fall_vneg_uv fall_f_uv
+print fall_vneg_uv fall_f_uv
+if t_off gt t_on
+  print window_start_ns window_end_ns
+else
+  echo negrail: no transfer was found after the rising edge
+end
 print vneg_park_v park_na sens_uv_mv
 .endc
 .end

@@ -162,7 +162,7 @@ internal nodes over whole conversions.
        the last copy switch opens.
      - serious
      - Each plate driver delays its phase through a poly resistor and two capacitor units, so the one transfer
-       of a cycle runs 6 to 14 ns after the rising edge at every corner, and the transfer goes into the deep
+       of a cycle runs 6 to 19 ns after the rising edge at every corner, and the transfer goes into the deep
        rail, not into VNEG. F moves 2.2 to 2.4 uV within 10 ns of the falling edge at tt and ss_cold but
        21.5 uV at ff_hot with the 50 uA sink, against 7 uV (open at ff_hot).
      - negrail rows ``pump_window_start``, ``pump_window_end``, ``rail_fall``; inject at 8 mV

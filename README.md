@@ -84,7 +84,7 @@ reasons for each open row are in `signoff/pending`.
 | comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | printed |
 | pump_rail (project target): settled VNEG with the follower as load | -0.25 V max | -0.56 | -0.64 | -0.47 | met |
 | rail_top, rail_floor (project targets): VNEG's highest after the first auto-zero, and its lowest | -0.3, -1.0 V | -0.55, -0.57 | -0.63, -0.65 | -0.46, -0.49 | met |
-| pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 7.5 | 9.8, 9.9 | 6.2, 11.8 | met, see below |
+| pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 13.8 | 9.8, 19.3 | 6.2, 11.7 | met, end from `signoff sim` runs after the clean-clone run |
 | pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold |
 | rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.01 | 0.17 | met |
 | rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 2.2 | 2.4 | 21.5 | open at ff_hot |
@@ -95,9 +95,10 @@ for levels spaced evenly in log from 200 mV to 0.8 V (the ideal law gives 179, 1
 215, 220, 225, 230, 236, 241, 246, 251 and 255). Each mismatch sample prints the sum of its sixteen held values
 beside the codes, and these sums spread from 7038 mV to 7061 mV over the eight samples (6986 mV to 7012 mV before
 the negative rail went into the top). At 8 mV the codes are 1 at tt, 3 at ss_cold and 0 at ff_hot against an
-ideal 1, and every first conversion after a wake-up agrees with the later ones. The transfer window's end reads
-early at tt and ss_cold, because the measure stops at a 0.15 ns blip at the start of the transfer; read from the
-waveform, the tt window runs from 7.5 ns to 13.9 ns.
+ideal 1, and every first conversion after a wake-up agrees with the later ones. In the clean-clone run the transfer window's
+end read 7.5 ns at tt and 9.9 ns at ss_cold, because the measure stopped at a 0.15 ns blip early in the
+transfer. The measure now takes the last time the deep rail still falls fast, and one `signoff sim` run a
+corner on the commit after the clean-clone run gave the ends in the table; no other figure of the bench moved.
 
 The follower's stability, gain and settling figures come from its own bench, in which every case sinks into
 its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
