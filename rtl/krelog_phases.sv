@@ -118,38 +118,68 @@ module krelog_phases (
     assign EN_HV   = (LOAD & ~(~load_before & CLK & ~d5)) | (load_before & ~LOAD & CLK & ~d3);
     assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
-    // Resets: target for 7 ns after GO, follower output 9 to 13 ns into the low half,
-    // both storage nodes while parked
+    // Resets: target from 5 to 8 ns after GO, follower output 9 to 13 ns into the
+    // low half, both storage nodes while parked
+    // After a discard the follower input leaves the target at 3 ns, so the target
+    // is reset only once the input switch has opened: a reset under the input
+    // pulled the follower input to ground, and its 10 fF then took about 3 mV
+    // from a 0.8 V holder at every discard.
     // The output is reset only once the follower input has settled on the target.
     // A follower forced off its operating point no longer bootstraps its input
     // pair, and an input switch closing then shares the pair's gate charge with
     // the held node.
-    assign EN_RA_B = ~((RSTA & ~d7) | PARK);
-    assign EN_RB_B = ~((RSTB & ~d7) | PARK);
-    assign EN_RF_B = ~(RSTFL & ~CLK & ~d9 & d13);
+    logic resetting;
 
-    // Copy: wide switch opens with the decision's end, last switch 6 ns later
+    assign resetting = RSTA | RSTB;
+    assign EN_RA_B   = ~((RSTA & d5 & ~d8) | PARK);
+    assign EN_RB_B   = ~((RSTB & d5 & ~d8) | PARK);
+    assign EN_RF_B   = ~(RSTFL & ~CLK & ~d9 & d13);
+
+    // Copy: closes 1 ns after the target reset (8 ns, or 9 ns after a reset); the
+    // wide switch opens with the decision's end, the last switch 6 ns later
     // The 6 ns let the wide switch's channel charge drain through the last switch.
-    assign EN_CWA = COPYA & d8;
-    assign EN_CWB = COPYB & d8;
-    assign EN_CMA = (COPYA & d8) | (copya_before & ~CLK & d6);
-    assign EN_CMB = (COPYB & d8) | (copyb_before & ~CLK & d6);
+    // Trial 1 resets no target, so its copy keeps the earlier start.
+    logic copy_tap, free_tap;
 
-    // Ratio capacitor bottom plates: on F during the copy, released at 7 ns and grounded at 8 ns
+    assign copy_tap = resetting ? d9 : d8;
+    assign free_tap = resetting ? d8 : d7;
+    assign EN_CWA   = COPYA & copy_tap;
+    assign EN_CWB   = COPYB & copy_tap;
+    assign EN_CMA   = (COPYA & copy_tap) | (copya_before & ~CLK & d6);
+    assign EN_CMB   = (COPYB & copy_tap) | (copyb_before & ~CLK & d6);
+
+    // Ratio capacitor bottom plates: in the high half released from VSSA as the
+    // reset ends and put on F with the copy; in the low half released at 7 ns and
+    // grounded at 8 ns
     // Cr_128 floats from the load until trial 1 grounds it.
     logic [7:0] bottom_busy;
 
-    assign EN_BF       = (BF & {8{d8}}) | (bf_before & {8{~CLK & d7}});
-    assign bottom_busy = (BF & {8{d7}}) | (bf_before & {8{~CLK & d8}});
+    assign EN_BF       = (BF & {8{copy_tap}}) | (bf_before & {8{~CLK & d7}});
+    assign bottom_busy = (BF & {8{free_tap}}) | (bf_before & {8{~CLK & d8}});
     assign EN_BS_B     = bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0};
 
     // Top plates change only while their node is reset or loaded
-    // While parked every ratio capacitor is attached and both storage nodes are
-    // reset, so no plate floats with an unknown charge into the first load. The
-    // load's plate short drains a charge left on Cr_128, but only near VREF,
-    // where it is slowest.
-    assign EN_TA = ATA | {7{PARK}};
-    assign EN_TB = ATB | {8{PARK}};
+    // The sequencer moves its attachment at the decision, while the follower input
+    // may still sit on the target, so the change is held until the reset starts
+    // at 5 ns. While parked every ratio capacitor is attached and both storage
+    // nodes are reset, so no plate floats with an unknown charge into the first
+    // load. The load's plate short drains a charge left on Cr_128, but only near
+    // VREF, where it is slowest.
+    logic [6:0] top_a;
+    logic [7:0] top_b;
+
+    always_latch begin
+        if (PARK) begin
+            top_a = '0;
+            top_b = '0;
+        end else if (CLK & d5) begin
+            top_a = ATA;
+            top_b = ATB;
+        end
+    end
+
+    assign EN_TA = top_a | {7{PARK}};
+    assign EN_TB = top_b | {8{PARK}};
 
     // Follower input: in the high half the old switch opens at 3 ns and the new one
     // closes at 5 ns; in the low half they wait for the last copy switch and move
