@@ -35,7 +35,7 @@ XSBF6P rb6 copy_b f vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XSBS6 rb6 reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XSRB b reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XSRB b reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XSCWBN b copy f 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -73,8 +73,8 @@ RAZ az_src az 200
 VAZB azb_src 0 pwl(0 {vdig} 500n {vdig} 501n 0 700n 0 701n {vdig})
 RAZB azb_src azb 200
 
-* target and F reset for 7 ns after a clock edge, then copy from 8 ns on
-VRST rst_src 0 pwl(0 0 800n 0 801n {vdig} 806n {vdig} 807n 0)
+* target and F reset for 3 ns from 5 ns after a clock edge, as the top resets a target, then copy from 8 ns on
+VRST rst_src 0 pwl(0 0 804n 0 805n {vdig} 807n {vdig} 808n 0)
 RRST rst_src rst 200
 VCPY cpy_src 0 pwl(0 0 808n 0 809n {vdig})
 RCPY cpy_src cpy 200
