@@ -3,12 +3,13 @@ follower loop gain, phase margin and copy settling on the pump's rail
 .options klu method=trap
 
 * follower as the top biases and supplies it
-.subckt follower_top fin f az az_b pump_p pump_n vneg vdda
+* cm_b is low while a last copy switch is closed, as CMA_B and CMB_B in the top
+.subckt follower_top fin f az az_b cm_b pump_p pump_n vneg vdda
 XB vdda 0 0 vbp vbn krelog_bias
 CBP vbp 0 200f
 CBN vbn 0 200f
 XN pump_p pump_n 0 vneg vdda 0 krelog_negrail
-XF fin f az az_b 0 vbp vbn vneg vdda 0 krelog_follower
+XF fin f az az_b cm_b vdda 0 vbp vbn vneg vdda 0 krelog_follower
 .ends
 
 * trial-2 load on target B as drawn in krelog_cell
@@ -99,31 +100,31 @@ VT9 probe tone8 sin(0 0.2m 72.5meg 900n)
 * follow, light load, at 0.8 V and 8 mV
 VLF1 src_follow probe dc 0.8 ac 1
 RIF1 src_follow fin_follow 1k
-XFOLLOW fin_follow f_follow az azb pump_p pump_n vneg_follow vdda follower_top
+XFOLLOW fin_follow f_follow az azb vdig pump_p pump_n vneg_follow vdda follower_top
 CLF1 f_follow 0 150f
 VLF2 src_follow_8mv probe dc 8m ac 1
 RIF2 src_follow_8mv fin_follow_8mv 1k
-XFOLLOW8 fin_follow_8mv f_follow_8mv az azb pump_p pump_n vneg_follow_8mv vdda follower_top
+XFOLLOW8 fin_follow_8mv f_follow_8mv az azb vdig pump_p pump_n vneg_follow_8mv vdda follower_top
 CLF2 f_follow_8mv 0 150f
 
 * copy from VSSA into the trial-2 load, then held, at 0.8 V and 8 mV
 VLC1 src_copy probe 0.8
 RIC1 src_copy fin_copy 1k
-XCOPY fin_copy f_copy az azb pump_p pump_n vneg_copy vdda follower_top
+XCOPY fin_copy f_copy az azb cpyb pump_p pump_n vneg_copy vdda follower_top
 XLC1 f_copy b_copy rst cpy cpyb vdig vdda trial2_load
 VLC2 src_copy_8mv probe 8m
 RIC2 src_copy_8mv fin_copy_8mv 1k
-XCOPY8 fin_copy_8mv f_copy_8mv az azb pump_p pump_n vneg_copy_8mv vdda follower_top
+XCOPY8 fin_copy_8mv f_copy_8mv az azb cpyb pump_p pump_n vneg_copy_8mv vdda follower_top
 XLC2 f_copy_8mv b_copy_8mv rst cpy cpyb vdig vdda trial2_load
 
 * auto-zero loop, AZ held, light load
 VLA1 src_az probe 0.8
 RIA1 src_az fin_az 1k
-XAZ fin_az f_az vdig 0 pump_p pump_n vneg_az vdda follower_top
+XAZ fin_az f_az vdig 0 vdig pump_p pump_n vneg_az vdda follower_top
 CLA1 f_az 0 150f
 VLA2 src_az_8mv probe 8m
 RIA2 src_az_8mv fin_az_8mv 1k
-XAZ8 fin_az_8mv f_az_8mv vdig 0 pump_p pump_n vneg_az_8mv vdda follower_top
+XAZ8 fin_az_8mv f_az_8mv vdig 0 vdig pump_p pump_n vneg_az_8mv vdda follower_top
 CLA2 f_az_8mv 0 150f
 
 * rail and stored zero of the follow cases for the ac run

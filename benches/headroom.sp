@@ -30,7 +30,8 @@ vaz az 0 0
 vazb azb 0 {pvd}
 vfin fin_s 0 {vin}
 rfin fin_s fin 1k
-xfol fin f az azb pd vbp vbn vneg vdda 0 krelog_follower
+* no copy switch is closed here, so both copy gates (CMA_B, CMB_B) are high
+xfol fin f az azb vdda vdda pd vbp vbn vneg vdda 0 krelog_follower
 cf f 0 150f
 
 * replica of the follower tail at its own terminal voltages

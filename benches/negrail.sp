@@ -43,7 +43,8 @@ Vaz az_src 0 PWL(0 0 238n 0 239n {vdig} 937n {vdig} 938n 0)
 Raz az_src az 200
 Vazb azb_src 0 PWL(0 {vdig} 238n {vdig} 239n 0 937n 0 938n {vdig})
 Razb azb_src azb 200
-Xf fin f az azb pda vbp vbn vneg_f vdda 0 krelog_follower
+* no copy switch is closed here, so both copy gates (CMA_B, CMB_B) are high
+Xf fin f az azb vdda vdda pda vbp vbn vneg_f vdda 0 krelog_follower
 Cf f 0 200f
 
 * the rail through two 30 ns RC sections, for its cycle average
@@ -57,9 +58,9 @@ Cavg2 vneg_avg 0 1p
 Blow vneg_low 0 V=v(vneg)-25m
 Bhigh vneg_high 0 V=v(vneg)+25m
 Xbias2 vdda 0 pda vbp2 vbn2 krelog_bias
-Xflow fin f_low az azb pda vbp2 vbn2 vneg_low vdda 0 krelog_follower
+Xflow fin f_low az azb vdda vdda pda vbp2 vbn2 vneg_low vdda 0 krelog_follower
 Cflow f_low 0 200f
-Xfhigh fin f_high az azb pda vbp2 vbn2 vneg_high vdda 0 krelog_follower
+Xfhigh fin f_high az azb vdda vdda pda vbp2 vbn2 vneg_high vdda 0 krelog_follower
 Cfhigh f_high 0 200f
 
 .control

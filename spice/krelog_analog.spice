@@ -26,7 +26,7 @@ Xcell VREF VS F FIN L L_B RA RB RF CWA CWA_B CWB CWB_B CMA CMA_B CMB CMB_B FA FA
 Xsampler VIN VS SAMP SAMP_B BOT BOT_B VDDA VSSA krelog_sampler
 Xbias VDDA VSSA PDA VBP VBN krelog_bias
 Xnegrail PUMP_P PUMP_N PDA VNEG VDDA VSSA krelog_negrail
-Xfollower FIN F AZON AZON_B PDA VBP VBN VNEG VDDA VSSA krelog_follower
+Xfollower FIN F AZON AZON_B CMA_B CMB_B PDA VBP VBN VNEG VDDA VSSA krelog_follower
 
 * comparator: keep while the candidate on F stays above VS
 Xpreamp F VS OUTP OUTN OSON OSON_B PDA VBP VDDA VSSA krelog_preamp

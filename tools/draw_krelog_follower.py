@@ -10,7 +10,7 @@ from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
              cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=14, hold_w=15,
-             az_switch_w=1)
+             az_switch_w=1, bypass_w=4)
 
 
 def resistor(sheet, name, plus, minus, length, note=""):
@@ -28,7 +28,7 @@ def main(path, sizes):
     sheet = Schematic("krelog follower", columns=6)
     sheet.ports(["FIN"], "in")
     sheet.ports(["F"], "out")
-    sheet.ports(["AZ", "AZ_B", "PD", "VBP", "VBN"], "in")
+    sheet.ports(["AZ", "AZ_B", "CMA_B", "CMB_B", "PD", "VBP", "VBN"], "in")
     sheet.ports(["VNEG", "VDDA", "VSSA"], "inout")
 
     # power-down gating of the bias lines
@@ -95,6 +95,11 @@ def main(path, sizes):
     mim(sheet, "C3", "CZ", "F", 1, "Miller compensation, 0.51 pF: 60 degrees into the trial-2 load with the 50 uA sink",
         s["comp_w"], s["comp_w"])
     resistor(sheet, "R3", "A", "CZ", s["null_l"], "nulling resistor, its zero adds 3 to 6 degrees there")
+    # The zero serves only the heavy copy load. With the light load of the follow phase it sat below the
+    # crossover and left a closed-loop pole near 23 MHz, so a candidate was still settling at the decision.
+    mos(sheet, "n", "MZ1", "A", "CMA_B", "MZM", "VSSA", s["bypass_w"],
+        note="shorts R3 while neither last copy switch is closed; opens before the copy switch closes")
+    mos(sheet, "n", "MZ2", "MZM", "CMB_B", "CZ", "VSSA", s["bypass_w"])
     wire_load(sheet, "C4", "F", "40f", "wire-load estimate, with the bottom plate of C3")
     wire_load(sheet, "C5", "A", "10f")
 

@@ -20,7 +20,8 @@ VAZ az_src 0 pwl(0 {vdig} 300n {vdig} 300.3n 0)
 RAZ az_src az 200
 VAZB azb_src 0 pwl(0 0 300n 0 300.3n {vdig})
 RAZB azb_src azb 200
-XF fin f az azb pd vbp vbn 0 vdda 0 krelog_follower
+* no copy switch is closed here, so both copy gates (CMA_B, CMB_B) are high
+XF fin f az azb vdda vdda pd vbp vbn 0 vdda 0 krelog_follower
 
 * copy load through the cell's switch
 CL f 0 150f
