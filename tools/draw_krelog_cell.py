@@ -72,7 +72,12 @@ def main(path):
             tg(sheet, "STA7", "RT7", "A", "VSSA", "VDDA", wide, wide, "always off: matches B's junctions")
 
         # bottom plate on the follower or on VSSA
-        tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", wide, wide, "charges the plate parasitic")
+        # The plate switch closes the loop through which the copy sets Cr's charge (wide copy switch, top-plate
+        # switch, Cr, plate switch), so the two largest are wider. Their junctions sit on driven nodes only.
+        plate = {7: 16, 6: 8}.get(k, wide)
+        tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", plate, plate,
+           "charges the plate parasitic; 16 um on Cr_128: at ss_cold a 4 um switch left trial 1 0.5 LSB low"
+           if k == 7 else "")
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
 
     # Cr_128 zeroed by shorting its plates while B loads
