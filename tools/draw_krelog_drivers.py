@@ -79,8 +79,9 @@ def main(path):
         pair(sheet, name, enable)
 
     # gates of the NMOS switches, from enables that are low when closed
-    for name in ["RA", "RB", "RF"]:
-        inverter(sheet, f"D{name}", f"E_{name}_B", name, 2, "4 um reset switches")
+    inverter(sheet, "DRA", "E_RA_B", "RA", 4, "8 um target reset switches")
+    inverter(sheet, "DRB", "E_RB_B", "RB", 4)
+    inverter(sheet, "DRF", "E_RF_B", "RF", 2, "4 um output reset switch")
     for name in ["HS"] + [f"BS{k}" for k in BITS]:
         inverter(sheet, f"D{name}", f"E_{name}_B", name)
 
