@@ -245,3 +245,28 @@ internal nodes over whole conversions.
      - The NMOS of the holders' input switches is LVT at the minimum size. The copy near 0.8 V at ss_cold is
        still about 4 mV short when the wide switch opens (copy_settle goal).
      - conv16 and inject at ss_cold
+   * - DR-31
+     - 0.8 V, every trial after a discard: the target reset started at the decision while the follower input
+       still sat on the target, so FIN was pulled to ground and its 8 fF took about 3 mV from the holder when
+       it closed onto it, 0.2 LSB per trial (inject 1.39 LSB at trial 8, codes one step high at tt).
+     - fatal
+     - The target reset runs from 5 to 8 ns, after the input switch has opened, and the copy starts at 9 ns;
+       the top-plate attachment waits for the reset. A discard now costs 8 fF times (holder - candidate),
+       0.145 LSB after trial 1 and less later (note target-reset-under-follower-input).
+     - inject, conv16 (every corner)
+   * - DR-32
+     - 80 mV, trial 1: with only F's load the nulling resistor's zero lay below the follower's crossover and
+       left a closed-loop pole near 23 MHz, so F was still 2.2 mV above the candidate at the latch edge.
+     - major
+     - Two series switches gated by the copy gates short the nulling resistor while no last copy switch is
+       closed (note nulling-zero-in-the-follow-phase).
+     - follower_loop ``pm_follow_deg``, conv16
+   * - DR-33
+     - 80 mV, trial 1: the preamp saturates while F holds the copy far above VS, and its three stages (time
+       constants of about 5, 11 and 5 ns) had not recovered 11 ns after F crossed VS, so a candidate 1.1 mV
+       below VS was kept. The comparator bench steps its input by at most 20 mV, 50 ns before the edge, and
+       could not see this.
+     - major
+     - Not fixed. Clamping each stage's output swing or equalizing the stages until F has settled are the
+       candidates; either needs the comparator bench to drive F as the top does.
+     - inject codes at 80 mV; wide_range (pending)
