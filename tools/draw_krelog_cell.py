@@ -65,18 +65,21 @@ def main(path):
 
         # top plate switches open and close only while their node is driven, so they can be wide
         wide = 4 if k >= 4 else 2
-        tg(sheet, f"STB{k}", top, "B", f"TB{k}", f"TB{k}_B", wide, wide, "share current, node driven")
+        # Cr_64's top-plate switch is 12 um: near 0.8 V at ss_cold a 4 um switch left Cr_64 holding 17 mV at
+        # the end of the copy (follower_loop, trial-2 load), because the top plate lagged the bottom plate.
+        top_w = 12 if k == 6 else wide
+        tg(sheet, f"STB{k}", top, "B", f"TB{k}", f"TB{k}_B", top_w, top_w, "share current, node driven")
         if k < 7:
-            tg(sheet, f"STA{k}", top, "A", f"TA{k}", f"TA{k}_B", wide, wide)
+            tg(sheet, f"STA{k}", top, "A", f"TA{k}", f"TA{k}_B", top_w, top_w)
         else:
             tg(sheet, "STA7", "RT7", "A", "VSSA", "VDDA", wide, wide, "always off: matches B's junctions")
 
         # bottom plate on the follower or on VSSA
         # The plate switch closes the loop through which the copy sets Cr's charge (wide copy switch, top-plate
         # switch, Cr, plate switch), so the two largest are wider. Their junctions sit on driven nodes only.
-        plate = {7: 16, 6: 8}.get(k, wide)
+        plate = {7: 16, 6: 16}.get(k, wide)
         tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", plate, plate,
-           "charges the plate parasitic; 16 um on Cr_128: at ss_cold a 4 um switch left trial 1 0.5 LSB low"
+           "charges the plate parasitic; 16 um on Cr_128 and Cr_64, the plates that lag most near 0.8 V at ss_cold"
            if k == 7 else "")
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
 

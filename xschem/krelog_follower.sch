@@ -258,66 +258,94 @@ C {devices/lab_pin.sym} 480 1430 0 0 {name=l165 lab=CZ}
 C {devices/lab_pin.sym} 480 1370 0 0 {name=l166 lab=A}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l167 lab=VDDA}
 T {nulling resistor, its zero adds 3 to 6 degrees there} 420 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MZ1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1370 0 1 {name=l168 lab=A}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=MZP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1430 0 1 {name=l168 lab=ZN}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l169 lab=CMA_B}
-C {devices/lab_pin.sym} 980 1430 0 1 {name=l170 lab=MZM}
-C {devices/lab_pin.sym} 980 1400 0 1 {name=l171 lab=VSSA}
-T {shorts R3 while neither last copy switch is closed; opens before the copy switch closes} 900 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1400 0 0 {name=MZ2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 1370 0 1 {name=l172 lab=MZM}
+C {devices/lab_pin.sym} 980 1370 0 1 {name=l170 lab=VDDA}
+C {devices/lab_pin.sym} 980 1400 0 1 {name=l171 lab=VDDA}
+T {NAND of the copy gates} 900 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1400 0 0 {name=MZP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1430 0 1 {name=l172 lab=ZN}
 C {devices/lab_pin.sym} 1420 1400 0 0 {name=l173 lab=CMB_B}
-C {devices/lab_pin.sym} 1460 1430 0 1 {name=l174 lab=CZ}
-C {devices/lab_pin.sym} 1460 1400 0 1 {name=l175 lab=VSSA}
-C {devices/capa.sym} 1920 1400 0 0 {name=C4 value=40f m=1}
-C {devices/lab_pin.sym} 1920 1370 0 0 {name=l176 lab=F}
-C {devices/lab_pin.sym} 1920 1430 0 0 {name=l177 lab=VSSA}
-T {wire-load estimate, with the bottom plate of C3} 1860 1445 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2400 1400 0 0 {name=C5 value=10f m=1}
-C {devices/lab_pin.sym} 2400 1370 0 0 {name=l178 lab=A}
-C {devices/lab_pin.sym} 2400 1430 0 0 {name=l179 lab=VSSA}
-T {wire-load estimate} 2340 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l180 lab=F}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l181 lab=AZ_B}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l182 lab=INM}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l183 lab=VSSA}
-T {feedback when following} -60 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1600 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1630 0 1 {name=l184 lab=F}
-C {devices/lab_pin.sym} 460 1600 0 0 {name=l185 lab=AZ}
-C {devices/lab_pin.sym} 500 1570 0 1 {name=l186 lab=INM}
-C {devices/lab_pin.sym} 500 1600 0 1 {name=l187 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1570 0 1 {name=l188 lab=FIN}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l189 lab=AZ}
-C {devices/lab_pin.sym} 980 1630 0 1 {name=l190 lab=INM}
-C {devices/lab_pin.sym} 980 1600 0 1 {name=l191 lab=VSSA}
-T {both inputs on FIN in auto-zero} 900 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 1630 0 1 {name=l192 lab=FIN}
-C {devices/lab_pin.sym} 1420 1600 0 0 {name=l193 lab=AZ_B}
-C {devices/lab_pin.sym} 1460 1570 0 1 {name=l194 lab=INM}
-C {devices/lab_pin.sym} 1460 1600 0 1 {name=l195 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1600 0 0 {name=S3N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 1570 0 1 {name=l196 lab=F}
-C {devices/lab_pin.sym} 1900 1600 0 0 {name=l197 lab=AZ}
-C {devices/lab_pin.sym} 1940 1630 0 1 {name=l198 lab=AZ1}
-C {devices/lab_pin.sym} 1940 1600 0 1 {name=l199 lab=VSSA}
-T {samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short} 1860 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=S3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1630 0 1 {name=l200 lab=F}
+C {devices/lab_pin.sym} 1460 1370 0 1 {name=l174 lab=VDDA}
+C {devices/lab_pin.sym} 1460 1400 0 1 {name=l175 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1400 0 0 {name=MZN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1370 0 1 {name=l176 lab=ZN}
+C {devices/lab_pin.sym} 1900 1400 0 0 {name=l177 lab=CMA_B}
+C {devices/lab_pin.sym} 1940 1430 0 1 {name=l178 lab=ZM}
+C {devices/lab_pin.sym} 1940 1400 0 1 {name=l179 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MZN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l180 lab=ZM}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l181 lab=CMB_B}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l182 lab=VSSA}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l183 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MZP3 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l184 lab=ZG}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l185 lab=ZN}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l186 lab=VDDA}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l187 lab=VDDA}
+T {weak pull-up: the bypass closes about 2 ns late} -60 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=MZN3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1570 0 1 {name=l188 lab=ZG}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l189 lab=ZN}
+C {devices/lab_pin.sym} 500 1630 0 1 {name=l190 lab=VSSA}
+C {devices/lab_pin.sym} 500 1600 0 1 {name=l191 lab=VSSA}
+T {strong pull-down: the bypass opens at once} 420 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MZ L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l192 lab=A}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l193 lab=ZG}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l194 lab=CZ}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l195 lab=VSSA}
+T {shorts R3 while no last copy switch is closed} 900 1645 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1440 1600 0 0 {name=C4 value=40f m=1}
+C {devices/lab_pin.sym} 1440 1570 0 0 {name=l196 lab=F}
+C {devices/lab_pin.sym} 1440 1630 0 0 {name=l197 lab=VSSA}
+T {wire-load estimate, with the bottom plate of C3} 1380 1645 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1920 1600 0 0 {name=C5 value=10f m=1}
+C {devices/lab_pin.sym} 1920 1570 0 0 {name=l198 lab=A}
+C {devices/lab_pin.sym} 1920 1630 0 0 {name=l199 lab=VSSA}
+T {wire-load estimate} 1860 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1570 0 1 {name=l200 lab=F}
 C {devices/lab_pin.sym} 2380 1600 0 0 {name=l201 lab=AZ_B}
-C {devices/lab_pin.sym} 2420 1570 0 1 {name=l202 lab=AZ1}
-C {devices/lab_pin.sym} 2420 1600 0 1 {name=l203 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=S4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l204 lab=FIN}
+C {devices/lab_pin.sym} 2420 1630 0 1 {name=l202 lab=INM}
+C {devices/lab_pin.sym} 2420 1600 0 1 {name=l203 lab=VSSA}
+T {feedback when following} 2340 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l204 lab=F}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l205 lab=AZ}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l206 lab=AZ2}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l207 lab=VSSA}
-T {samples the input in auto-zero} -60 1845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=S4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1830 0 1 {name=l208 lab=FIN}
-C {devices/lab_pin.sym} 460 1800 0 0 {name=l209 lab=AZ_B}
-C {devices/lab_pin.sym} 500 1770 0 1 {name=l210 lab=AZ2}
-C {devices/lab_pin.sym} 500 1800 0 1 {name=l211 lab=VDDA}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l206 lab=INM}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l207 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1770 0 1 {name=l208 lab=FIN}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=l209 lab=AZ}
+C {devices/lab_pin.sym} 500 1830 0 1 {name=l210 lab=INM}
+C {devices/lab_pin.sym} 500 1800 0 1 {name=l211 lab=VSSA}
+T {both inputs on FIN in auto-zero} 420 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l212 lab=FIN}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l213 lab=AZ_B}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l214 lab=INM}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l215 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1800 0 0 {name=S3N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1770 0 1 {name=l216 lab=F}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l217 lab=AZ}
+C {devices/lab_pin.sym} 1460 1830 0 1 {name=l218 lab=AZ1}
+C {devices/lab_pin.sym} 1460 1800 0 1 {name=l219 lab=VSSA}
+T {samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short} 1380 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=S3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1830 0 1 {name=l220 lab=F}
+C {devices/lab_pin.sym} 1900 1800 0 0 {name=l221 lab=AZ_B}
+C {devices/lab_pin.sym} 1940 1770 0 1 {name=l222 lab=AZ1}
+C {devices/lab_pin.sym} 1940 1800 0 1 {name=l223 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=S4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l224 lab=FIN}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l225 lab=AZ}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l226 lab=AZ2}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l227 lab=VSSA}
+T {samples the input in auto-zero} 2340 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=S4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l228 lab=FIN}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l229 lab=AZ_B}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l230 lab=AZ2}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l231 lab=VDDA}
