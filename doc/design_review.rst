@@ -270,3 +270,17 @@ internal nodes over whole conversions.
      - Not fixed. Clamping each stage's output swing or equalizing the stages until F has settled are the
        candidates; either needs the comparator bench to drive F as the top does.
      - inject codes at 80 mV; wide_range (pending)
+   * - DR-34
+     - Any level, trial 1 at ss_cold: the follower input moved from VS to A only as trial 1 began, so the
+       copy met an F still 0.15 V below B and pulled B down to 0.74 V.
+     - major
+     - The follower input moves onto A in the low half of cycle 2 (note follower-input-before-trial-1).
+     - conv16 at ss_cold
+   * - DR-35
+     - 200 mV to 240 mV at ss_cold: near 0.8 V at 1.7 V and -40 C the copy path's transmission gates barely
+       conduct, Cr_64's top plate lags its bottom plate and the copy ends with 17 mV on Cr_64; trial 2 lands
+       1.9 LSB low and the codes are two steps high.
+     - fatal
+     - Partly: Cr_64's top-plate switches 12 um and the two largest plate switches 16 um (11.5 mV left). A copy
+       path with more overdrive near 0.8 V is the next step (note copy-switches-near-0v8-at-ss-cold).
+     - conv16 at ss_cold; follower_loop ``copy_settle_ns`` at ss_cold (goal, pending)

@@ -1,0 +1,21 @@
+Copy switches near 0.8 V at ss_cold
+===================================
+
+At ss_cold the sixteen-level bench gave codes two steps high from 200 mV to 240 mV. A deck at 0.5 V
+(ss_cold, every time point of A, B, FIN and F) showed trial 2 landing 1.9 LSB low: its candidate is formed from
+a copy of the 0.79 V holder onto the target with Cr_64 riding on it, and that copy had not ended with Cr_64
+empty. The follower_loop bench's trial-2 load, with the plates probed 41 ns into the copy, read the target at
+798.3 mV, Cr_64's top plate at 788.5 mV and its bottom plate at 805.7 mV: 17 mV left on Cr_64, which the share
+turns into an error of 0.68 times that on the candidate.
+
+At 1.7 V and -40 C on the slow corner a transmission gate near 0.8 V has almost no overdrive: the NMOS source
+sits at 0.8 V and its threshold with body effect is close to the 0.9 V left to its gate, and the PMOS has about
+0.05 V. The copy puts F on the bottom plate at once through its plate switch, while the top plate follows the
+target through its 4 um top-plate switch, so the top plate lags and Cr_64 charges; the charge then drains only
+around the loop of the copy switch, the top-plate switch, Cr_64 and the plate switch.
+
+Step taken: Cr_64's top-plate switches (on A and on B) are 12 um and the plate switches of Cr_64 and Cr_128 are
+16 um, with drivers scaled to match. On the follower_loop bench at ss_cold the charge left on Cr_64 fell from
+17.2 mV to 11.5 mV (one run each of the 4/8 um and 12/16 um sizes, plates probed by a copy of the bench). It is
+not enough: the switches themselves are the limit, and a copy path that keeps its overdrive near 0.8 V at
+1.7 V (a PMOS with more gate overdrive, or a gate boosted above the supply) is the next step.
