@@ -65,12 +65,11 @@ def main(path):
 
         # top plate switches open and close only while their node is driven, so they can be wide
         wide = 4 if k >= 4 else 2
-        # Cr_64's top-plate switch is 12 um: near 0.8 V at ss_cold a 4 um switch left Cr_64 holding 17 mV at
-        # the end of the copy (follower_loop, trial-2 load), because the top plate lagged the bottom plate.
-        top_w = 12 if k == 6 else wide
-        tg(sheet, f"STB{k}", top, "B", f"TB{k}", f"TB{k}_B", top_w, top_w, "share current, node driven")
+        # The top-plate switches stay at 4 um: at 12 um on Cr_64 their junctions on the top plate and the
+        # storage nodes raised trial 2's candidate by 0.5 LSB at tt (inject, one run).
+        tg(sheet, f"STB{k}", top, "B", f"TB{k}", f"TB{k}_B", wide, wide, "share current, node driven")
         if k < 7:
-            tg(sheet, f"STA{k}", top, "A", f"TA{k}", f"TA{k}_B", top_w, top_w)
+            tg(sheet, f"STA{k}", top, "A", f"TA{k}", f"TA{k}_B", wide, wide)
         else:
             tg(sheet, "STA7", "RT7", "A", "VSSA", "VDDA", wide, wide, "always off: matches B's junctions")
 

@@ -71,9 +71,9 @@ def main(path):
     for name in ["CMA", "CMB", "FA", "FB", "FV"]:
         pair(sheet, name, f"E_{name}")
     for k in BITS:
-        pair(sheet, f"TB{k}", f"E_TB{k}", 3 if k == 6 else 1, "12 um top-plate switch" if k == 6 else "")
+        pair(sheet, f"TB{k}", f"E_TB{k}")
         if k < 7:
-            pair(sheet, f"TA{k}", f"E_TA{k}", 3 if k == 6 else 1)
+            pair(sheet, f"TA{k}", f"E_TA{k}")
         pair(sheet, f"BF{k}", f"E_BF{k}", 4 if k >= 6 else 1, "16 um plate switches" if k == 7 else "")
     for name, enable in (("SAMP", "E_SAMP"), ("BOT", "E_BOT"), ("AZON", "E_AZ"), ("OSON", "E_OS")):
         pair(sheet, name, enable)

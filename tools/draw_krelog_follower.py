@@ -107,8 +107,10 @@ def main(path, sizes):
     mos(sheet, "n", "MZN2", "ZM", "CMB_B", "VSSA", "VSSA", 0.42)
     mos(sheet, "p", "MZP3", "ZG", "ZN", "VDDA", "VDDA", 0.42, 2, note="weak pull-up: the bypass closes about 2 ns late")
     mos(sheet, "n", "MZN3", "ZG", "ZN", "VSSA", "VSSA", 0.84, note="strong pull-down: the bypass opens at once")
-    mos(sheet, "n", "MZ", "A", "ZG", "CZ", "VSSA", s["bypass_w"],
-        note="shorts R3 while no last copy switch is closed")
+    mos(sheet, "n", "MZ", "A", "ZG", "ZR", "VSSA", s["bypass_w"],
+        note="puts RZ across R3 while no last copy switch is closed")
+    resistor(sheet, "RZ", "ZR", "CZ", 6.5, "3 kohm: a full short left the follow loop 46 degrees at 0.8 V, ss_cold "
+             "(right-half-plane zero uncancelled); 2.5 kohm gave 60 degrees there")
     wire_load(sheet, "C4", "F", "40f", "wire-load estimate, with the bottom plate of C3")
     wire_load(sheet, "C5", "A", "10f")
 

@@ -294,58 +294,63 @@ T {strong pull-down: the bypass opens at once} 420 1645 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MZ L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l192 lab=A}
 C {devices/lab_pin.sym} 940 1600 0 0 {name=l193 lab=ZG}
-C {devices/lab_pin.sym} 980 1630 0 1 {name=l194 lab=CZ}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l194 lab=ZR}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l195 lab=VSSA}
-T {shorts R3 while no last copy switch is closed} 900 1645 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1440 1600 0 0 {name=C4 value=40f m=1}
-C {devices/lab_pin.sym} 1440 1570 0 0 {name=l196 lab=F}
-C {devices/lab_pin.sym} 1440 1630 0 0 {name=l197 lab=VSSA}
-T {wire-load estimate, with the bottom plate of C3} 1380 1645 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1920 1600 0 0 {name=C5 value=10f m=1}
-C {devices/lab_pin.sym} 1920 1570 0 0 {name=l198 lab=A}
-C {devices/lab_pin.sym} 1920 1630 0 0 {name=l199 lab=VSSA}
-T {wire-load estimate} 1860 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1570 0 1 {name=l200 lab=F}
-C {devices/lab_pin.sym} 2380 1600 0 0 {name=l201 lab=AZ_B}
-C {devices/lab_pin.sym} 2420 1630 0 1 {name=l202 lab=INM}
-C {devices/lab_pin.sym} 2420 1600 0 1 {name=l203 lab=VSSA}
-T {feedback when following} 2340 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l204 lab=F}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l205 lab=AZ}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l206 lab=INM}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l207 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1800 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1770 0 1 {name=l208 lab=FIN}
-C {devices/lab_pin.sym} 460 1800 0 0 {name=l209 lab=AZ}
-C {devices/lab_pin.sym} 500 1830 0 1 {name=l210 lab=INM}
-C {devices/lab_pin.sym} 500 1800 0 1 {name=l211 lab=VSSA}
-T {both inputs on FIN in auto-zero} 420 1845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1830 0 1 {name=l212 lab=FIN}
-C {devices/lab_pin.sym} 940 1800 0 0 {name=l213 lab=AZ_B}
-C {devices/lab_pin.sym} 980 1770 0 1 {name=l214 lab=INM}
-C {devices/lab_pin.sym} 980 1800 0 1 {name=l215 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1800 0 0 {name=S3N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 1770 0 1 {name=l216 lab=F}
-C {devices/lab_pin.sym} 1420 1800 0 0 {name=l217 lab=AZ}
-C {devices/lab_pin.sym} 1460 1830 0 1 {name=l218 lab=AZ1}
-C {devices/lab_pin.sym} 1460 1800 0 1 {name=l219 lab=VSSA}
-T {samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short} 1380 1845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=S3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1940 1830 0 1 {name=l220 lab=F}
-C {devices/lab_pin.sym} 1900 1800 0 0 {name=l221 lab=AZ_B}
-C {devices/lab_pin.sym} 1940 1770 0 1 {name=l222 lab=AZ1}
-C {devices/lab_pin.sym} 1940 1800 0 1 {name=l223 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=S4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1770 0 1 {name=l224 lab=FIN}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=l225 lab=AZ}
-C {devices/lab_pin.sym} 2420 1830 0 1 {name=l226 lab=AZ2}
-C {devices/lab_pin.sym} 2420 1800 0 1 {name=l227 lab=VSSA}
-T {samples the input in auto-zero} 2340 1845 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=S4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l228 lab=FIN}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l229 lab=AZ_B}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l230 lab=AZ2}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l231 lab=VDDA}
+T {puts RZ across R3 while no last copy switch is closed} 900 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 1600 0 0 {name=RZ W=0.69 L=6.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 1630 0 0 {name=l196 lab=CZ}
+C {devices/lab_pin.sym} 1440 1570 0 0 {name=l197 lab=ZR}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l198 lab=VDDA}
+T {3 kohm: a full short left the follow loop 46 degrees at 0.8 V, ss_cold (right-half-plane zero uncancelled); 2.5 kohm gave 60 degrees there} 1380 1645 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1920 1600 0 0 {name=C4 value=40f m=1}
+C {devices/lab_pin.sym} 1920 1570 0 0 {name=l199 lab=F}
+C {devices/lab_pin.sym} 1920 1630 0 0 {name=l200 lab=VSSA}
+T {wire-load estimate, with the bottom plate of C3} 1860 1645 0 0 0.18 0.18 {}
+C {devices/capa.sym} 2400 1600 0 0 {name=C5 value=10f m=1}
+C {devices/lab_pin.sym} 2400 1570 0 0 {name=l201 lab=A}
+C {devices/lab_pin.sym} 2400 1630 0 0 {name=l202 lab=VSSA}
+T {wire-load estimate} 2340 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=S1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l203 lab=F}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l204 lab=AZ_B}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l205 lab=INM}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l206 lab=VSSA}
+T {feedback when following} -60 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=S1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1830 0 1 {name=l207 lab=F}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=l208 lab=AZ}
+C {devices/lab_pin.sym} 500 1770 0 1 {name=l209 lab=INM}
+C {devices/lab_pin.sym} 500 1800 0 1 {name=l210 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=S2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l211 lab=FIN}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l212 lab=AZ}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l213 lab=INM}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l214 lab=VSSA}
+T {both inputs on FIN in auto-zero} 900 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1800 0 0 {name=S2P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1830 0 1 {name=l215 lab=FIN}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l216 lab=AZ_B}
+C {devices/lab_pin.sym} 1460 1770 0 1 {name=l217 lab=INM}
+C {devices/lab_pin.sym} 1460 1800 0 1 {name=l218 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1800 0 0 {name=S3N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1770 0 1 {name=l219 lab=F}
+C {devices/lab_pin.sym} 1900 1800 0 0 {name=l220 lab=AZ}
+C {devices/lab_pin.sym} 1940 1830 0 1 {name=l221 lab=AZ1}
+C {devices/lab_pin.sym} 1940 1800 0 1 {name=l222 lab=VSSA}
+T {samples the output, 1 um: a minimum switch near 0.8 V at ss_cold put a pole in the auto-zero loop, and 2 um coupled F onto the stored output so that copies near 10 mV fell 0.25 mV short} 1860 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1800 0 0 {name=S3P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l223 lab=F}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l224 lab=AZ_B}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l225 lab=AZ1}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l226 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=S4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l227 lab=FIN}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l228 lab=AZ}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l229 lab=AZ2}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l230 lab=VSSA}
+T {samples the input in auto-zero} -60 2045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2000 0 0 {name=S4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 2030 0 1 {name=l231 lab=FIN}
+C {devices/lab_pin.sym} 460 2000 0 0 {name=l232 lab=AZ_B}
+C {devices/lab_pin.sym} 500 1970 0 1 {name=l233 lab=AZ2}
+C {devices/lab_pin.sym} 500 2000 0 1 {name=l234 lab=VDDA}
