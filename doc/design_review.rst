@@ -258,8 +258,8 @@ internal nodes over whole conversions.
      - 80 mV, trial 1: with only F's load the nulling resistor's zero lay below the follower's crossover and
        left a closed-loop pole near 23 MHz, so F was still 2.2 mV above the candidate at the latch edge.
      - major
-     - Two series switches gated by the copy gates short the nulling resistor while no last copy switch is
-       closed (note nulling-zero-in-the-follow-phase).
+     - A switch gated by a slow-rising AND of the copy gates puts 3 kOhm across the nulling resistor while no
+       last copy switch is closed (note nulling-zero-in-the-follow-phase).
      - follower_loop ``pm_follow_deg``, conv16
    * - DR-33
      - 80 mV, trial 1: the preamp saturates while F holds the copy far above VS, and its three stages (time
@@ -281,6 +281,7 @@ internal nodes over whole conversions.
        conduct, Cr_64's top plate lags its bottom plate and the copy ends with 17 mV on Cr_64; trial 2 lands
        1.9 LSB low and the codes are two steps high.
      - fatal
-     - Partly: Cr_64's top-plate switches 12 um and the two largest plate switches 16 um (11.5 mV left). A copy
-       path with more overdrive near 0.8 V is the next step (note copy-switches-near-0v8-at-ss-cold).
+     - Partly: the two largest plate switches are 16 um. Wider top-plate switches shifted trial 2 by 0.5 LSB
+       at tt and were taken out. A copy path with more overdrive near 0.8 V is the next step (note
+       copy-switches-near-0v8-at-ss-cold).
      - conv16 at ss_cold; follower_loop ``copy_settle_ns`` at ss_cold (goal, pending)

@@ -14,8 +14,10 @@ sits at 0.8 V and its threshold with body effect is close to the 0.9 V left to i
 target through its 4 um top-plate switch, so the top plate lags and Cr_64 charges; the charge then drains only
 around the loop of the copy switch, the top-plate switch, Cr_64 and the plate switch.
 
-Step taken: Cr_64's top-plate switches (on A and on B) are 12 um and the plate switches of Cr_64 and Cr_128 are
-16 um, with drivers scaled to match. On the follower_loop bench at ss_cold the charge left on Cr_64 fell from
-17.2 mV to 11.5 mV (one run each of the 4/8 um and 12/16 um sizes, plates probed by a copy of the bench). It is
-not enough: the switches themselves are the limit, and a copy path that keeps its overdrive near 0.8 V at
-1.7 V (a PMOS with more gate overdrive, or a gate boosted above the supply) is the next step.
+Step taken: the plate switches of Cr_64 and Cr_128 are 16 um, with drivers scaled to match; their junctions sit
+on driven nodes only. On the follower_loop bench at ss_cold, with the plates probed by a copy of the bench, 4 um
+top-plate and 8 um plate switches left 17.2 mV on Cr_64, and 12 um top-plate and 16 um plate switches 11.5 mV.
+The wider top-plate switches were taken out again: their junctions on the top plate and on the storage nodes
+raised trial 2's candidate by 0.5 LSB at tt (inject, one run). This is not enough: the switches themselves are
+the limit, and a copy path that keeps its overdrive near 0.8 V at 1.7 V (a PMOS with more gate overdrive, or a
+gate boosted above the supply) is the next step.
