@@ -13,9 +13,19 @@ resistor puts a left-half-plane zero near 48 MHz, which is what the heavy copy l
 copy switches) needs; with only F's own load that zero lies below the crossover, and the closed loop keeps a
 pole near ωu/(1 + ωu/ωz), about 23 MHz.
 
-Fix: two series 4 um NMOS switches, gated by CMA_B and CMB_B, short the nulling resistor while neither last
-copy switch is closed. They open early in the falling edge of a copy gate pair, before the copy switch
-conducts, and close late in its rising edge, after it has stopped. follower_loop at tt: follow loop 79
-degrees at 32 MHz (was 110 at 41 MHz), copy loop unchanged at 65 to 69 degrees. The same 80 mV deck: F
-within 0.02 mV of the candidate at the latch edge (was 2.2 mV). The decision there is still wrong, because
-the preamp has not recovered from its saturation during the copy (review DR-33).
+Fix: while no last copy switch is closed, an NMOS switch puts 3 kOhm across the 6.5 kOhm nulling resistor.
+Three versions were run:
+
+- Two series switches gated directly by CMA_B and CMB_B, shorting the resistor: follower_loop at tt gave the
+  follow loop 79 degrees at 32 MHz (110 at 41 MHz before) with the copy loop unchanged, and the 80 mV deck put
+  F within 0.02 mV of the candidate at the latch edge (2.2 mV before). But inject at 8 mV (tt) moved trials 3
+  to 8 by +0.4 to +1.0 LSB: CMA_B rises before CMA falls, so the switch closed while the last copy switch's
+  NMOS still conducted near 0 V, and its kick on A reached the target through it.
+- The gate taken from a NAND of the copy gates and an inverter with a weak pull-up, so that the bypass opens at
+  once and closes about 2 ns late: the trials at 8 mV came back to within 0.2 LSB up to trial 6 (inject, tt).
+  But follower_loop at ss_cold gave the follow loop only 46 degrees at 0.8 V: with the resistor shorted the
+  right-half-plane zero of the Miller capacitor is no longer cancelled.
+- The same gate with a series resistor: 1.5 kOhm gave 57 degrees and 2.5 kOhm 60 degrees at ss_cold; 3 kOhm is
+  the size taken.
+
+The preamp's slow recovery from saturation (review DR-33) is a separate fault that this does not touch.
