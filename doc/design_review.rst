@@ -281,7 +281,7 @@ internal nodes over whole conversions.
        conduct, Cr_64's top plate lags its bottom plate and the copy ends with 17 mV on Cr_64; trial 2 lands
        1.9 LSB low and the codes are two steps high.
      - fatal
-     - Partly: the two largest plate switches are 16 um. Wider top-plate switches shifted trial 2 by 0.5 LSB
-       at tt and were taken out. A copy path with more overdrive near 0.8 V is the next step (note
-       copy-switches-near-0v8-at-ss-cold).
+     - Not fixed. Wider top-plate switches shifted trial 2 by 0.5 LSB at tt, and wider plate switches made
+       the copy at ss_cold worse; both were taken out. A copy path with more overdrive near 0.8 V is the next
+       step (note copy-switches-near-0v8-at-ss-cold).
      - conv16 at ss_cold; follower_loop ``copy_settle_ns`` at ss_cold (goal, pending)

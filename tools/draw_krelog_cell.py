@@ -74,12 +74,9 @@ def main(path):
             tg(sheet, "STA7", "RT7", "A", "VSSA", "VDDA", wide, wide, "always off: matches B's junctions")
 
         # bottom plate on the follower or on VSSA
-        # The plate switch closes the loop through which the copy sets Cr's charge (wide copy switch, top-plate
-        # switch, Cr, plate switch), so the two largest are wider. Their junctions sit on driven nodes only.
-        plate = {7: 16, 6: 16}.get(k, wide)
-        tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", plate, plate,
-           "charges the plate parasitic; 16 um on Cr_128 and Cr_64, the plates that lag most near 0.8 V at ss_cold"
-           if k == 7 else "")
+        # 16 um plate switches on Cr_64 and Cr_128 made the copy near 0.8 V at ss_cold worse (follower_loop:
+        # -0.20 LSB against -0.05 LSB at 4 um), so they stay at 4 um.
+        tg(sheet, f"SBF{k}", bottom, "F", f"BF{k}", f"BF{k}_B", wide, wide, "charges the plate parasitic")
         mos(sheet, "n", f"SBS{k}", bottom, f"BS{k}", "VSSA", "VSSA", wide, note="carries the share")
 
     # Cr_128 zeroed by shorting its plates while B loads

@@ -74,7 +74,7 @@ def main(path):
         pair(sheet, f"TB{k}", f"E_TB{k}")
         if k < 7:
             pair(sheet, f"TA{k}", f"E_TA{k}")
-        pair(sheet, f"BF{k}", f"E_BF{k}", 4 if k >= 6 else 1, "16 um plate switches" if k == 7 else "")
+        pair(sheet, f"BF{k}", f"E_BF{k}")
     for name, enable in (("SAMP", "E_SAMP"), ("BOT", "E_BOT"), ("AZON", "E_AZ"), ("OSON", "E_OS")):
         pair(sheet, name, enable)
 

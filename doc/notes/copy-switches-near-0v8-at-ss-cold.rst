@@ -14,10 +14,11 @@ sits at 0.8 V and its threshold with body effect is close to the 0.9 V left to i
 target through its 4 um top-plate switch, so the top plate lags and Cr_64 charges; the charge then drains only
 around the loop of the copy switch, the top-plate switch, Cr_64 and the plate switch.
 
-Step taken: the plate switches of Cr_64 and Cr_128 are 16 um, with drivers scaled to match; their junctions sit
-on driven nodes only. On the follower_loop bench at ss_cold, with the plates probed by a copy of the bench, 4 um
-top-plate and 8 um plate switches left 17.2 mV on Cr_64, and 12 um top-plate and 16 um plate switches 11.5 mV.
-The wider top-plate switches were taken out again: their junctions on the top plate and on the storage nodes
-raised trial 2's candidate by 0.5 LSB at tt (inject, one run). This is not enough: the switches themselves are
-the limit, and a copy path that keeps its overdrive near 0.8 V at 1.7 V (a PMOS with more gate overdrive, or a
-gate boosted above the supply) is the next step.
+Two steps were tried and taken out again. On the follower_loop bench at ss_cold, with the plates probed by a
+copy of the bench, 4 um top-plate and 8 um plate switches left 17.2 mV on Cr_64, and 12 um top-plate and 16 um
+plate switches 11.5 mV. But the wider top-plate switches' junctions on the top plate and on the storage nodes
+raised trial 2's candidate by 0.5 LSB at tt (inject, one run), and with the top-plate switches back at 4 um the
+16 um plate switches left the copy at 0.8 V 0.20 LSB short against 0.05 LSB with 4 um ones (follower_loop
+``copy_err_08_lsb``, ss_cold). All these switches are 4 um. The switches themselves are the limit, and a copy
+path that keeps its overdrive near 0.8 V at 1.7 V (a PMOS with more gate overdrive, or a gate boosted above the
+supply) is the next step.
