@@ -210,8 +210,9 @@ internal nodes over whole conversions.
        opening switch, and closing onto the holder shares that charge with it (-0.043 mV).
      - minor
      - Not fixed. Doubling the holder's input switches with half-size dummies on both sides moved the trials
-       at 8 mV by -0.7 to -1.5 LSB (tt) and was reverted, so the minimum switches stay. With the target reset
-       after the input switch (DR-31) a discard at 8 mV moved the holder by -0.8 LSB at tt (inject, trial 7).
+       at 8 mV by -0.7 to -1.5 LSB (tt) and was reverted, so the minimum switches stay. With the fixes of DR-31
+       to DR-34 in, a discard at 8 mV moved the holder by -0.8 LSB at tt (inject, trial 7); why it grew from
+       -0.3 LSB is not isolated.
      - inject ``drift_lsb`` at 8 mV
    * - DR-27
      - The follower_loop bench ran its small-signal cases on an ideal -0.3 V rail with the auto-zero
