@@ -211,8 +211,10 @@ internal nodes over whole conversions.
      - minor
      - Not fixed. Doubling the holder's input switches with half-size dummies on both sides moved the trials
        at 8 mV by -0.7 to -1.5 LSB (tt) and was reverted, so the minimum switches stay. With the fixes of DR-31
-       to DR-34 in, a discard at 8 mV moved the holder by -0.8 LSB at tt (inject, trial 7); why it grew from
-       -0.3 LSB is not isolated.
+       to DR-34 in, inject prints a drift of -0.8 LSB at 8 mV (tt, trial 7): read at 1 ns steps, the holder
+       drops 0.126 mV when its input switch opens as FIN leaves it in the low half, and gains 0.107 mV back
+       when the switch closes again 55 ns later, after the bench's drift window has ended, so the next trial
+       starts about 0.13 LSB low. The drift figure takes its end inside that pair.
      - inject ``drift_lsb`` at 8 mV
    * - DR-27
      - The follower_loop bench ran its small-signal cases on an ideal -0.3 V rail with the auto-zero
