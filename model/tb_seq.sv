@@ -111,14 +111,12 @@ module tb_seq;
 
         smp   = c <= 1 || (c == 2 && part < 2);
         load  = c <= 1;
-        finv  = c <= 1 || (c == 2 && part < 2);
+        finv  = c <= 2;
         len   = (c == 3 && part == 2) || (c >= 4 && c <= 10) || (c == 11 && part < 2);
         rstfl = c >= 3 && c <= 10 && part == 2;
         {fina, finb, copya, copyb, rsta, rstb, rstfh, bf} = '0;
 
-        if (c == 2) begin
-            fina  = part == 2;
-        end else if (c == 3) begin
+        if (c == 3) begin
             fina  = part < 2;
             finb  = part == 2;
             copyb = part < 2;

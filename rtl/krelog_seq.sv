@@ -113,7 +113,7 @@ module krelog_seq (
     // Full-cycle phases
     // The steering selects are registers of their own, so that a live output is
     // a plain AND-OR of DP and DN with inputs that only move while both are low.
-    logic       load_q, az_q, trial_q, done_q;
+    logic       load_q, az_q, finv_q, trial_q, done_q;
     logic       keep_to_a, keep_to_b, discard_to_a, discard_to_b;
     logic [6:0] trial_cap;
     logic       trial_next;
@@ -124,6 +124,7 @@ module krelog_seq (
         if (park) begin
             load_q        <= 1'b0;
             az_q          <= 1'b0;
+            finv_q        <= 1'b0;
             trial_q       <= 1'b0;
             trial_cap     <= '0;
             keep_to_a     <= 1'b0;
@@ -134,6 +135,7 @@ module krelog_seq (
         end else begin
             load_q        <= awake && cycle_next <= 4'd1;
             az_q          <= awake && cycle_next <= 4'd1;
+            finv_q        <= awake && cycle_next <= 4'd2;
             trial_q       <= trial_next;
             for (int k = 0; k < 7; k++)
                 trial_cap[k] <= cycle_next == 4'(10 - k);
@@ -147,6 +149,7 @@ module krelog_seq (
 
     assign LOAD = load_q;
     assign AZ   = az_q;
+    assign FINV = finv_q;
     assign DONE = done_q;
 
     // Result register
@@ -179,8 +182,7 @@ module krelog_seq (
     localparam int HALF_COPYB = 4;
     localparam int HALF_BF7   = 5;
     localparam int HALF_RSTFL = 6;
-    localparam int HALF_FINV  = 7;
-    localparam int HALVES     = 8;
+    localparam int HALVES     = 7;
 
     logic [HALVES-1:0] high_half, low_half, rise_q, fall_q, half;
     logic              holding;
@@ -195,17 +197,15 @@ module krelog_seq (
         high_half[HALF_FINB]  = holding && !target_a;
         high_half[HALF_COPYB] = cycle_next == 4'd3;
         high_half[HALF_BF7]   = cycle_next == 4'd3;
-        high_half[HALF_FINV]  = awake && cycle_next <= 4'd2;
     end
 
     always_comb begin
         low_half             = '0;
         low_half[HALF_SMP]   = awake && cycle <= 4'd1;
         low_half[HALF_OS]    = awake && cycle <= 4'd1;
-        low_half[HALF_FINA]  = (awake && cycle == 4'd2) || (cycle >= 4'd3 && target_a_next);
+        low_half[HALF_FINA]  = cycle >= 4'd3 && target_a_next;
         low_half[HALF_FINB]  = cycle >= 4'd3 && !target_a_next;
         low_half[HALF_RSTFL] = cycle >= 4'd3 && cycle <= 4'd10;
-        low_half[HALF_FINV]  = awake && cycle <= 4'd1;
     end
 
     always_ff @(posedge CLK or posedge park) begin
@@ -225,7 +225,6 @@ module krelog_seq (
     assign half = rise_q ^ fall_q;
     assign SMP  = half[HALF_SMP];
     assign OS   = half[HALF_OS];
-    assign FINV = half[HALF_FINV];
 
     // Live decision steering
     // The decision of trial i-1 picks the holder and target of trial i in the
