@@ -62,9 +62,19 @@ module krelog_phases (
     output logic       PUMP_N
 );
 
+    // Follower input selection as the sequencer asks for it, except that in the low
+    // half of cycle 2 (the sampler's last half) the input already moves from VS to A.
+    // F then stands at the holder when trial 1's copy starts. The sequencer's own
+    // FINA and FINV keep cycle 2 whole, so its timing and bench are unchanged.
+    logic [2:0] fin_seq;
+    logic       smp_before, early_a;
+
+    assign early_a = smp_before & ~SMP & ~CLK;
+    assign fin_seq = {FINV & ~early_a, FINA | early_a, FINB};
+
     // Values before the last edge
     logic       load_before, cr7_wait;
-    logic       smp_before, copya_before, copyb_before;
+    logic       copya_before, copyb_before;
     logic [7:0] bf_before;
     logic [2:0] fin_high, fin_low;
 
@@ -76,7 +86,7 @@ module krelog_phases (
         end else begin
             load_before <= LOAD;
             cr7_wait    <= LOAD | (cr7_wait & ~bf_before[7]);
-            fin_high    <= {FINV, FINA, FINB};
+            fin_high    <= fin_seq;
         end
     end
 
@@ -92,7 +102,7 @@ module krelog_phases (
             copya_before <= COPYA;
             copyb_before <= COPYB;
             bf_before    <= BF;
-            fin_low      <= {FINV, FINA, FINB};
+            fin_low      <= fin_seq;
         end
     end
 
@@ -187,7 +197,7 @@ module krelog_phases (
     logic [2:0] fin_now, fin_before, fin_enable;
     logic       tap_open, tap_close;
 
-    assign fin_now    = {FINV, FINA, FINB};
+    assign fin_now    = fin_seq;
     assign fin_before = CLK ? fin_high : fin_low;
     assign tap_open   = CLK ? d3 : ~d7;
     assign tap_close  = CLK ? d5 : ~d8;
