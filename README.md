@@ -54,8 +54,8 @@ Every figure below is on the schematic (no layout is drawn yet) and comes from o
 clone of the project (commit 75bda3e, 21 December 2026, about 52 minutes of wall time on eight cores) unless the
 row says otherwise. After that run the move of the follower input onto A in the low half of cycle 2 was taken out
 of the sequencer and made by the phase decoder instead, with the same switch timing, because the sequencer's
-setup slack had fallen to -0.122 ns; one inject run at tt (the same codes, the same trial errors at 80 mV and
-0.8 V, and trial errors within 0.2 LSB of the clean-clone run's at 8 mV) and one run of the sequencer's flow were
+setup slack had fallen to -0.122 ns; one inject run at tt (the same codes, trial errors within 0.01 LSB of the
+clean-clone run's at 80 mV and 0.8 V and within 0.2 LSB at 8 mV) and one run of the sequencer's flow were
 made on commit 142b530. The table lists every row of the specification and the project's own design targets;
 the reasons for each open row are in `signoff/pending`.
 
