@@ -132,7 +132,7 @@ module krelog_phases (
     // low half, both storage nodes while parked
     // After a discard the follower input leaves the target at 3 ns, so the target
     // is reset only once the input switch has opened: a reset under the input
-    // pulled the follower input to ground, and its 10 fF then took about 3 mV
+    // pulled the follower input to ground, and its 8 fF then took about 3 mV
     // from a 0.8 V holder at every discard.
     // The output is reset only once the follower input has settled on the target.
     // A follower forced off its operating point no longer bootstraps its input
@@ -145,7 +145,7 @@ module krelog_phases (
     assign EN_RB_B   = ~((RSTB & d5 & ~d8) | PARK);
     assign EN_RF_B   = ~(RSTFL & ~CLK & ~d9 & d13);
 
-    // Copy: closes 1 ns after the target reset (8 ns, or 9 ns after a reset); the
+    // Copy: closes at 8 ns, or at 9 ns, 1 ns after the reset, when a target is reset; the
     // wide switch opens with the decision's end, the last switch 6 ns later
     // The 6 ns let the wide switch's channel charge drain through the last switch.
     // Trial 1 resets no target, so its copy keeps the earlier start.
