@@ -95,7 +95,7 @@ def main(path):
             note="6 um: B within 0.1 mV in 200 ns at ss, -40 C; 0.18 um leaks 9 times less than 0.15 um")
         mos(sheet, "n", f"DL{node}", node, "L_B", node, "VSSA", 3, 0.18, note="half-size dummy")
         mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 8,
-            note="resets Cs + Cr_64 from 0.8 V to below a tenth in the 3 ns after the input leaves")
+            note="8 um for the 3 ns reset after the input leaves, twice the 4 um that had 7 ns (estimate)")
         tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
            "wide copy: Ron (Cs + Cr_64) settles trial 2")
         mos(sheet, "n", f"DCW{node}N", node, f"CW{node}_B", node, "VSSA", 5, note="half-size dummies")

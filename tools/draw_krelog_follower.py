@@ -98,14 +98,14 @@ def main(path, sizes):
     # The zero serves only the heavy copy load. With the light load of the follow phase it sat below the
     # crossover and left a closed-loop pole near 23 MHz, so a candidate was still settling at the decision.
     # The bypass gate is the AND of the two copy gates, with a slow rise and a fast fall: it turns the
-    # bypass off before a last copy switch conducts, and on about 2 ns after it has stopped, so the kick
+    # bypass off before a last copy switch conducts, and on some ns after it has stopped, so the kick
     # of the bypass on A cannot reach the target through a closing copy switch (at 8 mV the NMOS of the
     # copy switch conducts until late in its edge).
     mos(sheet, "p", "MZP1", "ZN", "CMA_B", "VDDA", "VDDA", 0.42, note="NAND of the copy gates")
     mos(sheet, "p", "MZP2", "ZN", "CMB_B", "VDDA", "VDDA", 0.42)
     mos(sheet, "n", "MZN1", "ZN", "CMA_B", "ZM", "VSSA", 0.42)
     mos(sheet, "n", "MZN2", "ZM", "CMB_B", "VSSA", "VSSA", 0.42)
-    mos(sheet, "p", "MZP3", "ZG", "ZN", "VDDA", "VDDA", 0.42, 2, note="weak pull-up: the bypass closes about 2 ns late")
+    mos(sheet, "p", "MZP3", "ZG", "ZN", "VDDA", "VDDA", 0.42, 2, note="weak pull-up: the bypass closes about 2 ns late (estimate)")
     mos(sheet, "n", "MZN3", "ZG", "ZN", "VSSA", "VSSA", 0.84, note="strong pull-down: the bypass opens at once")
     mos(sheet, "n", "MZ", "A", "ZG", "ZR", "VSSA", s["bypass_w"],
         note="puts RZ across R3 while no last copy switch is closed")

@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 20 1630 0 1 {name=l184 lab=ZG}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l185 lab=ZN}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l186 lab=VDDA}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l187 lab=VDDA}
-T {weak pull-up: the bypass closes about 2 ns late} -60 1645 0 0 0.18 0.18 {}
+T {weak pull-up: the bypass closes about 2 ns late (estimate)} -60 1645 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=MZN3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 1570 0 1 {name=l188 lab=ZG}
 C {devices/lab_pin.sym} 460 1600 0 0 {name=l189 lab=ZN}
