@@ -22,7 +22,7 @@ Three versions were run:
   to 8 by +0.4 to +1.0 LSB: CMA_B rises before CMA falls, so the switch closed while the last copy switch's
   NMOS still conducted near 0 V, and its kick on A reached the target through it.
 - The gate taken from a NAND of the copy gates and an inverter with a weak pull-up, so that the bypass opens at
-  once and closes about 2 ns late: the trials at 8 mV came back to within 0.2 LSB up to trial 6 (inject, tt).
+  once and closes some ns late (an estimate, not simulated alone): the trials at 8 mV came back to within 0.2 LSB up to trial 6 (inject, tt).
   But follower_loop at ss_cold gave the follow loop only 46 degrees at 0.8 V: with the resistor shorted the
   right-half-plane zero of the Miller capacitor is no longer cancelled.
 - The same gate with a series resistor: 1.5 kOhm gave 57 degrees and 2.5 kOhm 60 degrees at ss_cold; 3 kOhm is
