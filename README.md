@@ -51,7 +51,7 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 ## Results
 
 Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `.ci/run` on a clean
-clone of the project (commit 75bda3e, 21 December 2026, about 52 minutes of wall time on eight cores) unless the
+clone of the project (commit 75bda3e, 21 December 2026, 50 minutes of wall time on eight cores) unless the
 row says otherwise. After that run the move of the follower input onto A in the low half of cycle 2 was taken out
 of the sequencer and made by the phase decoder instead, with the same switch timing, because the sequencer's
 setup slack had fallen to -0.122 ns; one inject run at tt (the same codes, trial errors within 0.01 LSB of the
