@@ -109,8 +109,12 @@ separated.
 The follower's stability, gain and settling figures come from its own bench, in which every case sinks into
 its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
 load built from the cell's devices. The phase margins come from a multi-tone transient, and only the 1 kHz
-loop gain from an AC run, on the rail's mean level. The negative rail's figures come from its own bench on the
-logic's pump phases, with the follower at 8 mV as its load. The comparator is measured on its own bench with
+loop gain from an AC run, on the rail's mean level. Where this bench differs from the top it says so here: its
+copy cases reset F together with the target before the copy, while in the top F still stands at the holder when
+the copy starts, and its copy gate is an ideal edge, so copy_settle is a design-target figure and not the
+top's. The negative rail's figures come from its own bench on the logic's pump phases, with the follower at
+8 mV as its load and both copy gates held high, so the follower's bypass stays closed there while in the top it
+opens in every copy. The comparator is measured on its own bench with
 ideal gate edges. Figures marked "hand run" come from single runs of the benches in `benches/model` by the make
 targets `model-bench` and `model-agreement` on the first-cut drivers; they are not part of CI yet.
 
