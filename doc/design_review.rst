@@ -211,7 +211,7 @@ internal nodes over whole conversions.
      - minor
      - Not fixed. Doubling the holder's input switches with half-size dummies on both sides moved the trials
        at 8 mV by -0.7 to -1.5 LSB (tt) and was reverted, so the minimum switches stay. With the fixes of DR-31
-       to DR-34 in, inject prints a drift of -0.8 LSB at 8 mV (tt, trial 7): read at 1 ns steps, the holder
+       to DR-33 in, inject prints a drift of -0.8 LSB at 8 mV (tt, trial 7): read at 1 ns steps, the holder
        drops 0.126 mV when its input switch opens as FIN leaves it in the low half, and gains 0.107 mV back
        when the switch closes again 55 ns later, after the bench's drift window has ended, so the next trial
        starts about 0.13 LSB low. The drift figure takes its end inside that pair.
@@ -278,14 +278,22 @@ internal nodes over whole conversions.
      - Any level, trial 1 at ss_cold: the follower input moved from VS to A only as trial 1 began, so the
        copy met an F still 0.15 V below B and pulled B down to 0.74 V.
      - major
-     - The follower input moves onto A in the low half of cycle 2 (note follower-input-before-trial-1).
-     - conv16 at ss_cold
+     - Not fixed; a fix was tried and taken out. Moving the follower input onto A in the low half of cycle
+       2 swung F from the input to the holder while the sampler's bottom plate was still open (it closes
+       again 25 to 35 ns after the edge), and the preamp's kickback on VS was sampled with it: VS ended
+       2.4 mV high at 8 mV, tt, and at ss_cold 8 mV converted to 5, 5 and then 4 after a wake-up. With the
+       move back at the start of trial 1, conv16 at ss_cold gives the same sixteen codes as with the early
+       move (note follower-input-before-trial-1).
+     - conv16 at ss_cold; wake at 8 mV, ss_cold
    * - DR-35
      - 200 mV to 240 mV at ss_cold: near 0.8 V at 1.7 V and -40 C the copy path's transmission gates barely
        conduct, Cr_64's top plate lags its bottom plate and the copy ends with 17 mV on Cr_64; trial 2 lands
        1.9 LSB low and the codes are two steps high.
      - fatal
-     - Not fixed. Wider top-plate switches shifted trial 2 by 0.5 LSB at tt, and wider plate switches made
-       the copy at ss_cold worse; both were taken out. A copy path with more overdrive near 0.8 V is the next
-       step (note copy-switches-near-0v8-at-ss-cold).
+     - Not fixed after three recorded attempts. Wider top-plate switches shifted trial 2 by 0.5 LSB at tt,
+       wider plate switches made the copy at ss_cold worse, and LVT PMOS devices in every gate of the copy
+       path moved trial 2 from -1.80 to -1.72 LSB; all were taken out. Read at 0.2 ns steps, the charge on
+       Cr_64 is the target's lag behind F during the copy's ramp, which the loop of copy switch, top-plate
+       switch, Cr_64 and plate switch (about 28 kOhm near 0.8 V) cannot drain in time, and it also carries
+       Cr_64's charge from the conversion before (note copy-switches-near-0v8-at-ss-cold).
      - conv16 at ss_cold; follower_loop ``copy_settle_ns`` at ss_cold (goal, pending)

@@ -62,19 +62,17 @@ module krelog_phases (
     output logic       PUMP_N
 );
 
-    // Follower input selection as the sequencer asks for it, except that in the low
-    // half of cycle 2 (the sampler's last half) the input already moves from VS to A.
-    // F then stands at the holder when trial 1's copy starts. The sequencer's own
-    // FINA and FINV keep cycle 2 whole, so its timing and bench are unchanged.
+    // Follower input selection as the sequencer asks for it
+    // The input stays on VS through cycle 2 and moves to A only as trial 1 begins.
+    // A move in the low half of cycle 2 swung F while the sampler's bottom plate was
+    // still open, so the preamp's kickback on VS was sampled with it.
     logic [2:0] fin_seq;
-    logic       smp_before, early_a;
 
-    assign early_a = smp_before & ~SMP & ~CLK;
-    assign fin_seq = {FINV & ~early_a, FINA | early_a, FINB};
+    assign fin_seq = {FINV, FINA, FINB};
 
     // Values before the last edge
     logic       load_before, cr7_wait;
-    logic       copya_before, copyb_before;
+    logic       smp_before, copya_before, copyb_before;
     logic [7:0] bf_before;
     logic [2:0] fin_high, fin_low;
 

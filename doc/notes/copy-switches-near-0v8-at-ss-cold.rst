@@ -19,6 +19,27 @@ copy of the bench, 4 um top-plate and 8 um plate switches left 17.2 mV on Cr_64,
 plate switches 11.5 mV. But the wider top-plate switches' junctions on the top plate and on the storage nodes
 raised trial 2's candidate by 0.5 LSB at tt (inject, one run), and with the top-plate switches back at 4 um the
 16 um plate switches left the copy at 0.8 V 0.20 LSB short against 0.05 LSB with 4 um ones (follower_loop
-``copy_err_08_lsb``, ss_cold). All these switches are 4 um. The switches themselves are the limit, and a copy
-path that keeps its overdrive near 0.8 V at 1.7 V (a PMOS with more gate overdrive, or a gate boosted above the
-supply) is the next step.
+``copy_err_08_lsb``, ss_cold). All these switches are 4 um.
+
+A third step put LVT PMOS devices (L 0.35 um, the kit's shortest for that device) in every transmission gate
+of the copy path: the wide and last copy switches with their dummies, and the top-plate and plate switches.
+On the inject bench at ss_cold trial 2 at 0.8 V moved from -1.80 to -1.72 LSB (one run each), so it was taken
+out.
+
+A deck at 80 mV and then twice at 0.8 V (ss_cold, A, B, F, FIN and both plates of Cr_64 and Cr_128 at 0.2 ns
+steps) shows where the charge comes from. The copy's ramp drives Cr_64's bottom plate from F through its plate
+switch and its top plate from the target, which lags F by the wide copy switch's drop while it is charged
+(6 mV at the falling edge, where F still rises by 2 mV/ns). So Cr_64 takes the lag as charge. The loop that
+would drain it (copy switch, top-plate switch, Cr_64, plate switch) has about 28 kOhm near 0.8 V in the
+low half, read from the drops across each switch and the 0.31 uA that flows there: the last copy switch
+16 kOhm, the top-plate switch 6.8 kOhm and the plate switch 4.8 kOhm, a time constant near 170 ns. With the
+NMOS at 0.9 V of gate drive on a 0.8 V source with body effect, and the PMOS in a well at 1.7 V, no width of
+these switches that was tried drained it within the copy. The charge left on Cr_64 when the last switch opens was -8.7 mV
+after an 80 mV conversion and -5.0 mV after a 0.8 V one, because Cr_64 also carries its last candidate into
+the next conversion (241 mV after a 0.8 V conversion) and the 3 ns target reset empties it only in part; the
+inject bench reads trial 2 at -1.80 and -1.17 LSB in the same two cases.
+
+Three attempts are now recorded and the telemetry row stays open at ss_cold. What is left is a copy path
+whose drive follows the signal: a bootstrapped gate on the copy and plate switches, or the ratio
+capacitor's bottom plate driven from the target instead of F, so that the target's lag is not stored on
+Cr_64.

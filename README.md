@@ -52,11 +52,11 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 
 Every figure below is on the schematic (no layout is drawn yet) and comes from one run of `.ci/run` on a clean
 clone of the project (commit 75bda3e, 21 December 2026, 50 minutes of wall time on eight cores) unless the
-row says otherwise. After that run the move of the follower input onto A in the low half of cycle 2 was taken out
-of the sequencer and made by the phase decoder instead, with the same switch timing, because the sequencer's
-setup slack had fallen to -0.122 ns; one inject run at tt (the same codes, trial errors within 0.01 LSB of the
-clean-clone run's at 80 mV and 0.8 V and within 0.2 LSB at 8 mV) and one run of the sequencer's flow were
-made on commit 142b530. The table lists every row of the specification and the project's own design targets;
+row says otherwise. That run had the follower input move onto A in the low half of cycle 2; the move has
+since been taken out (review DR-34), because it swung F while the sampler's bottom plate was still open and
+made the wake bench at ss_cold read 5, 5 and then 4 at 8 mV in a later clean-clone run. Single runs on the
+commit that took it out (wake at ss_cold, inject at tt, conv16 at ss_cold) are quoted in note
+follower-input-before-trial-1. The table lists every row of the specification and the project's own design targets;
 the reasons for each open row are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
@@ -76,7 +76,7 @@ the reasons for each open row are in `signoff/pending`.
 | sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
-| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met, from `make seq-flow` on commit 142b530 (the clean-clone run, with the input move in the sequencer, read -0.122, 0.104) |
+| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | -0.122, 0.104 | | | missed in that run, with the input move in the sequencer; the sequencer is back as before it, and `make seq-flow` on commit 142b530 read 0.000, 0.098 |
 | wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first cut |
 | wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first cut |
 | copy_settle (project target): follower copy into the trial-2 load | 38 ns | 26 | over 90 | 34 | open at ss_cold |
