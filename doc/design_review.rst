@@ -21,8 +21,8 @@ internal nodes over whole conversions.
      - 200 mV input, trial 2 after a discard: a minimum copy switch of 3 to 10 kOhm charges Cs plus Cr_64
        (9 pF) with a 27 to 90 ns time constant, so the candidate lands 4 to 10 LSB low.
      - fatal
-     - Wide copy switch (NMOS and PMOS 10 um) beside a last switch that opens later; trial 1 copies only the
-       half step because B and Cr_128 load from VREF.
+     - Wide copy switch (NMOS and PMOS 10 um, 20 um since DR-35) beside a last switch that opens later; trial
+       1 copies only the half step because B and Cr_128 load from VREF.
      - conv16 (every corner), follower_loop ``copy_settle_ns`` goal
    * - DR-2
      - 9 mV input at ff_hot: a sinking output device at 8 to 14 mV is in triode, the follower's unity-gain
@@ -290,10 +290,14 @@ internal nodes over whole conversions.
        conduct, Cr_64's top plate lags its bottom plate and the copy ends with 17 mV on Cr_64; trial 2 lands
        1.9 LSB low and the codes are two steps high.
      - fatal
-     - Not fixed after three recorded attempts. Wider top-plate switches shifted trial 2 by 0.5 LSB at tt,
-       wider plate switches made the copy at ss_cold worse, and LVT PMOS devices in every gate of the copy
-       path moved trial 2 from -1.80 to -1.72 LSB; all were taken out. Read at 0.2 ns steps, the charge on
-       Cr_64 is the target's lag behind F during the copy's ramp, which the loop of copy switch, top-plate
-       switch, Cr_64 and plate switch (about 28 kOhm near 0.8 V) cannot drain in time, and it also carries
-       Cr_64's charge from the conversion before (note copy-switches-near-0v8-at-ss-cold).
-     - conv16 at ss_cold; follower_loop ``copy_settle_ns`` at ss_cold (goal, pending)
+     - The charge on Cr_64 is the target's lag behind F during the copy's ramp (the wide copy switch's drop),
+       which the loop of copy switch, top-plate switch, Cr_64 and plate switch (about 28 kOhm near 0.8 V)
+       cannot drain in time (read at 0.2 ns steps); it also carried Cr_64's charge from the conversion
+       before. Three attempts were taken out (wider top-plate switches, wider plate switches, LVT PMOS devices
+       in the copy path). The fourth stands: the wide copy switch is 20 um with 10 um dummies, which halves
+       the lag, and the storage trim takes back its junctions; the copy loop then had 58 degrees at ss_cold,
+       so the nulling resistor went from 6.5 to 8.4 kOhm and the bypass from 3 to 2.7 kOhm, which keeps the
+       follow loop's resistance. Trial 2 at 0.8 V, ss_cold, is -1.2 LSB after an 80 mV conversion (inject,
+       one run), and conv16 reads 1.00, 1.25 and 1.14 LSB at tt, ss_cold and ff_hot (note
+       copy-switches-near-0v8-at-ss-cold).
+     - conv16 at every corner; follower_loop ``copy_settle_ns`` and ``pm_copy_deg``

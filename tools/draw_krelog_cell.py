@@ -10,7 +10,7 @@ from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 # ratio array in 53 fF units, Cr_128 first
 RATIO_UNITS = [494, 117, 42, 18, 8, 4, 2, 1]
 THIRD_INDEX = 3          # Cr_8 is 8 units plus three in series
-STORAGE_UNITS = 50       # Cs total is 53.75 units with the trim, the half-step element and parasitics
+STORAGE_UNITS = 49       # Cs total is 53.75 units with the trim, the half-step element and parasitics
 BOTTOM_PLATE_FF = 2.0    # estimate per unit, metal3 plate to substrate
 TOP_PLATE_FF = 0.05      # estimate per unit, capm plate and its via stack
 
@@ -37,8 +37,9 @@ def main(path):
     # storage capacitors
     for node in "AB":
         mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
-        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 0.5 unit, set by the trial ratios and the load dummies",
-            length=2.4)
+        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 1.2 units, set by the trial ratios, the load dummies and "
+            "the 20 um copy switch's junctions, centred between tt and ss_cold (conv16, one run a corner)",
+            length=6.0)
         wire_load(sheet, f"CWIRE{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
         wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
 
@@ -96,13 +97,14 @@ def main(path):
         mos(sheet, "n", f"DL{node}", node, "L_B", node, "VSSA", 3, 0.18, note="half-size dummy")
         mos(sheet, "n", f"SR{node}", node, f"R{node}", "VSSA", "VSSA", 8,
             note="8 um for the 3 ns reset after the input leaves, twice the 4 um that had 7 ns (estimate)")
-        tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 10, 10,
-           "wide copy: Ron (Cs + Cr_64) settles trial 2")
-        mos(sheet, "n", f"DCW{node}N", node, f"CW{node}_B", node, "VSSA", 5, note="half-size dummies")
-        mos(sheet, "p", f"DCW{node}P", node, f"CW{node}", node, "VDDA", 5)
-        mos(sheet, "n", f"DFW{node}N", "F", f"CW{node}_B", "F", "VSSA", 5,
+        tg(sheet, f"SCW{node}", node, "F", f"CW{node}", f"CW{node}_B", 20, 20,
+           "wide copy, 20 um: Cr_64 keeps the target's lag behind F near 0.8 V; at 10 um trial 2 was 1.8 LSB "
+           "low at ss_cold, at 20 um 0.9 (inject, one run each)")
+        mos(sheet, "n", f"DCW{node}N", node, f"CW{node}_B", node, "VSSA", 10, note="half-size dummies")
+        mos(sheet, "p", f"DCW{node}P", node, f"CW{node}", node, "VDDA", 10)
+        mos(sheet, "n", f"DFW{node}N", "F", f"CW{node}_B", "F", "VSSA", 10,
             note="dummies on F too: a kicked F rings back through the last switch")
-        mos(sheet, "p", f"DFW{node}P", "F", f"CW{node}", "F", "VDDA", 5)
+        mos(sheet, "p", f"DFW{node}P", "F", f"CW{node}", "F", "VDDA", 10)
         tg(sheet, f"SCM{node}", node, "F", f"CM{node}", f"CM{node}_B", 3, 3,
            "last copy switch: drains the wide switch's charge in 6 ns")
         mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.4,

@@ -66,8 +66,8 @@ def main(path):
     # The load pair drives both load switches, the Cr_128 short and their dummies.
     pair(sheet, "L", "E_LOAD", 4, "A, B and Cr_128 load together")
     pair(sheet, "HV", "E_HV", 1, "half-step element only")
-    pair(sheet, "CWA", "E_CWA", 4, "10 um copy switch and its dummies")
-    pair(sheet, "CWB", "E_CWB", 4)
+    pair(sheet, "CWA", "E_CWA", 8, "20 um copy switch and its dummies, twice the drive of the 10 um pair before")
+    pair(sheet, "CWB", "E_CWB", 8)
     for name in ["CMA", "CMB", "FA", "FB", "FV"]:
         pair(sheet, name, f"E_{name}")
     for k in BITS:

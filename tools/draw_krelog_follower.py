@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
-             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=14, hold_w=15,
+             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=18, hold_w=15,
              az_switch_w=1, bypass_w=4)
 
 
@@ -94,7 +94,8 @@ def main(path, sizes):
             note="holds A near the level of 120 times the replica current, so a forced output recovers fast")
     mim(sheet, "C3", "CZ", "F", 1, "Miller compensation, 0.51 pF: 60 degrees into the trial-2 load with the 50 uA sink",
         s["comp_w"], s["comp_w"])
-    resistor(sheet, "R3", "A", "CZ", s["null_l"], "nulling resistor, its zero adds 3 to 6 degrees there")
+    resistor(sheet, "R3", "A", "CZ", s["null_l"], "nulling resistor, 8.4 kohm: with the 20 um copy switch the "
+             "copy loop had 58 degrees at ss_cold at 6.5 kohm, 63 at 8.4 kohm (follower_loop, one run)")
     # The zero serves only the heavy copy load. With the light load of the follow phase it sat below the
     # crossover and left a closed-loop pole near 23 MHz, so a candidate was still settling at the decision.
     # The bypass gate is the AND of the two copy gates, with a slow rise and a fast fall: it turns the
@@ -109,8 +110,9 @@ def main(path, sizes):
     mos(sheet, "n", "MZN3", "ZG", "ZN", "VSSA", "VSSA", 0.84, note="strong pull-down: the bypass opens at once")
     mos(sheet, "n", "MZ", "A", "ZG", "ZR", "VSSA", s["bypass_w"],
         note="puts RZ across R3 while no last copy switch is closed")
-    resistor(sheet, "RZ", "ZR", "CZ", 6.5, "3 kohm: a full short left the follow loop 46 degrees at 0.8 V, ss_cold "
-             "(right-half-plane zero uncancelled); 2.5 kohm gave 60 degrees there")
+    resistor(sheet, "RZ", "ZR", "CZ", 5.9, "2.7 kohm, so that R3 || RZ stays at the 2.05 kohm of 6.5 || 3 kohm: a full "
+             "short left the follow loop 46 degrees at 0.8 V, ss_cold (right-half-plane zero uncancelled), and "
+             "2.5 kohm across 6.5 gave 60 degrees there")
     wire_load(sheet, "C4", "F", "40f", "wire-load estimate, with the bottom plate of C3")
     wire_load(sheet, "C5", "A", "10f")
 

@@ -253,11 +253,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l163 lab=CZ}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l164 lab=F}
 T {Miller compensation, 0.51 pF: 60 degrees into the trial-2 load with the 50 uA sink} -60 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 480 1400 0 0 {name=R3 W=0.69 L=14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 1400 0 0 {name=R3 W=0.69 L=18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 1430 0 0 {name=l165 lab=CZ}
 C {devices/lab_pin.sym} 480 1370 0 0 {name=l166 lab=A}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l167 lab=VDDA}
-T {nulling resistor, its zero adds 3 to 6 degrees there} 420 1445 0 0 0.18 0.18 {}
+T {nulling resistor, 8.4 kohm: with the 20 um copy switch the copy loop had 58 degrees at ss_cold at 6.5 kohm, 63 at 8.4 kohm (follower_loop, one run)} 420 1445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=MZP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1430 0 1 {name=l168 lab=ZN}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l169 lab=CMA_B}
@@ -297,11 +297,11 @@ C {devices/lab_pin.sym} 940 1600 0 0 {name=l193 lab=ZG}
 C {devices/lab_pin.sym} 980 1630 0 1 {name=l194 lab=ZR}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l195 lab=VSSA}
 T {puts RZ across R3 while no last copy switch is closed} 900 1645 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1440 1600 0 0 {name=RZ W=0.69 L=6.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 1600 0 0 {name=RZ W=0.69 L=5.9 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 1630 0 0 {name=l196 lab=CZ}
 C {devices/lab_pin.sym} 1440 1570 0 0 {name=l197 lab=ZR}
 C {devices/lab_pin.sym} 1420 1600 0 0 {name=l198 lab=VDDA}
-T {3 kohm: a full short left the follow loop 46 degrees at 0.8 V, ss_cold (right-half-plane zero uncancelled); 2.5 kohm gave 60 degrees there} 1380 1645 0 0 0.18 0.18 {}
+T {2.7 kohm, so that R3 || RZ stays at the 2.05 kohm of 6.5 || 3 kohm: a full short left the follow loop 46 degrees at 0.8 V, ss_cold (right-half-plane zero uncancelled), and 2.5 kohm across 6.5 gave 60 degrees there} 1380 1645 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1920 1600 0 0 {name=C4 value=40f m=1}
 C {devices/lab_pin.sym} 1920 1570 0 0 {name=l199 lab=F}
 C {devices/lab_pin.sym} 1920 1630 0 0 {name=l200 lab=VSSA}

@@ -39,7 +39,16 @@ after an 80 mV conversion and -5.0 mV after a 0.8 V one, because Cr_64 also carr
 the next conversion (241 mV after a 0.8 V conversion) and the 3 ns target reset empties it only in part; the
 inject bench reads trial 2 at -1.80 and -1.17 LSB in the same two cases.
 
-Three attempts are now recorded and the telemetry row stays open at ss_cold. What is left is a copy path
-whose drive follows the signal: a bootstrapped gate on the copy and plate switches, or the ratio
-capacitor's bottom plate driven from the target instead of F, so that the target's lag is not stored on
-Cr_64.
+Fix, the fourth attempt: the wide copy switch is 20 um with 10 um dummies on both sides, driven by a pair of
+strength 8. Its half resistance halves the target's lag during the ramp, and with it the charge Cr_64 keeps.
+Its junctions on the storage nodes raised every trial's candidate at tt by about 1.5 % of Cs (+0.78 LSB on
+trial 1, inject, one run), so the storage capacitor lost one unit and the trim element grew to 6 um (1.2
+units), which puts the sixteen codes within one step at every corner: conv16 reads 1.00, 1.25 and 1.14 LSB at
+tt, ss_cold and ff_hot (one run each; with a 4 um trim it was 1.00, 1.50 and 1.00, the ss_cold codes mostly
+one step high). The lower series resistance took the copy loop's phase margin at ss_cold from 66 to 58
+degrees, and the nulling resistor went to 8.4 kOhm (note nulling-zero-in-the-follow-phase), after which the
+follower_loop bench gives 63 degrees and a copy settling of 27, 30 and 29 ns at tt, ss_cold and ff_hot
+(38 ns target). The follower_loop bench's trial-2 load carries the same switch, dummies and trim.
+
+What is left: the charge is smaller, not gone, and the bottom plate is still driven from F. Driving it from
+the target, or a gate drive that follows the signal, would remove it.

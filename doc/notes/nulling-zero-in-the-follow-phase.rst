@@ -29,3 +29,9 @@ Three versions were run:
   the size taken.
 
 The preamp's slow recovery from saturation (review DR-33) is a separate fault that this does not touch.
+
+Later change: when the wide copy switch went from 10 to 20 um (review DR-35), its smaller resistance in series
+with the trial-2 load took the copy loop from 66 to 58 degrees at ss_cold (follower_loop, one run each). The
+nulling resistor went to 8.4 kOhm, which lowers its zero toward the output pole and gave 63 degrees, and the
+bypass to 2.7 kOhm, so that the follow phase still sees about 2.05 kOhm. 10.2 kOhm gave 67 degrees but a copy
+settling of 40 ns against the 38 ns target, and 7.4 kOhm 61 degrees, so 8.4 kOhm is the size taken.

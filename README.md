@@ -36,7 +36,7 @@ code is floor(N + 1/2).
 | --- | --- | --- |
 | krelog_sampler | xschem | Bottom-plate sampler with 2 pF hold capacitor and edge shaping |
 | krelog_cell | xschem | Storage and ratio capacitors, copy, reset, share and follower-input switches |
-| krelog_follower | xschem | Two-stage Miller follower, LVT PMOS input, auto-zero through a nulling pair, 3 kOhm across the nulling resistor while no copy switch is closed |
+| krelog_follower | xschem | Two-stage Miller follower, LVT PMOS input, auto-zero through a nulling pair, 2.7 kOhm across the 8.4 kOhm nulling resistor while no copy switch is closed |
 | krelog_preamp | xschem | Three-stage LVT PMOS-input preamp with output offset storage |
 | krelog_latch | xschem | StrongARM latch with return-to-zero outputs and an SR stage |
 | krelog_bias | xschem | Beta-multiplier bias with start-up and power-down |
