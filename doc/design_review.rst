@@ -301,3 +301,24 @@ internal nodes over whole conversions.
        one run), and conv16 reads 1.00, 1.25 and 1.14 LSB at tt, ss_cold and ff_hot (note
        copy-switches-near-0v8-at-ss-cold).
      - conv16 at every corner; follower_loop ``copy_settle_ns`` and ``pm_copy_deg``
+   * - DR-36
+     - Any level at ss_cold, from one conversion to the next: each ratio capacitor kept its last candidate
+       into the next conversion, and the 3 ns target reset emptied Cr_64 only in part, so the charge its copy
+       left depended on the conversion before (trial 2 at 0.8 V read -0.89 LSB after an 80 mV conversion and
+       -0.30 after a 0.8 V one), and a 5 mV conversion after a 0.9 V one had its candidates 0.6 mV low.
+     - serious
+     - In the low half of cycle 11, after the last decision, both storage nodes are reset with every ratio
+       capacitor attached and its bottom plate on VSSA, as while parked. On the inject bench at ss_cold trial
+       2 at 0.8 V then reads -0.93 and -0.84 LSB in the two cases, and the 5 mV conversion's trials lie
+       within 0.12 LSB of the 8 mV conversion's, where they had been up to 6 LSB low (one run each).
+     - inject at ss_cold (the conversions after 0.8 V and 0.9 V), code_below_range
+   * - DR-37
+     - 8 mV at ss_cold after a power-down release: the first conversion reads 4 and the later ones 3 (ideal
+       1), so the first valid code comes only 2.96 us after the release. The array starts empty in both, so a
+       state that settles after the release differs; the rail still moves about 6 mV during the first
+       conversion's trials, and at 8 mV the comparator's threshold differed by more than 11 uV between two
+       conversions (a probe deck of the wake run with the 4 um trim).
+     - major
+     - Not fixed; the state that differs was not isolated. Before the wider copy switch the same bench read 5,
+       5 and 5, and with the 4 um trim 4, 4 and 5.
+     - wake at ss_cold (pending)

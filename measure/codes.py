@@ -12,8 +12,9 @@ ALPHA = 1.0182
 CODE_BITS = 8
 LOWEST = 0.008
 
-# Holders are read this long before DONE rises, ahead of the next load
-HELD_LEAD = 2e-9
+# Holders are read this long before DONE rises: in the high half of the last cycle, after the last
+# decision and before the array is cleared in its low half (50 ns before DONE at 10 MHz)
+HELD_LEAD = 55e-9
 
 
 def ideal_n(level):

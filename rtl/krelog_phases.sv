@@ -72,7 +72,7 @@ module krelog_phases (
 
     // Values before the last edge
     logic       load_before, cr7_wait;
-    logic       smp_before, copya_before, copyb_before;
+    logic       smp_before, copya_before, copyb_before, len_before;
     logic [7:0] bf_before;
     logic [2:0] fin_high, fin_low;
 
@@ -91,12 +91,14 @@ module krelog_phases (
     always_ff @(negedge CLK or posedge PARK) begin
         if (PARK) begin
             smp_before   <= 1'b0;
+            len_before   <= 1'b0;
             copya_before <= 1'b0;
             copyb_before <= 1'b0;
             bf_before    <= '0;
             fin_low      <= '0;
         end else begin
             smp_before   <= SMP;
+            len_before   <= LEN;
             copya_before <= COPYA;
             copyb_before <= COPYB;
             bf_before    <= BF;
@@ -136,11 +138,18 @@ module krelog_phases (
     // A follower forced off its operating point no longer bootstraps its input
     // pair, and an input switch closing then shares the pair's gate charge with
     // the held node.
-    logic resetting;
+    // In the low half of cycle 11, after the last decision, both storage nodes are
+    // reset with every ratio capacitor attached and its bottom plate on VSSA, as while
+    // parked, so each conversion starts from the same empty array. Without it a ratio
+    // capacitor carried its last candidate into the next conversion, and near 0.8 V at
+    // ss_cold the copy of its trial then ended with a charge that depended on the
+    // conversion before.
+    logic resetting, clearing;
 
     assign resetting = RSTA | RSTB;
-    assign EN_RA_B   = ~((RSTA & d5 & ~d8) | PARK);
-    assign EN_RB_B   = ~((RSTB & d5 & ~d8) | PARK);
+    assign clearing  = len_before & ~LEN & ~CLK;
+    assign EN_RA_B   = ~((RSTA & d5 & ~d8) | PARK | clearing);
+    assign EN_RB_B   = ~((RSTB & d5 & ~d8) | PARK | clearing);
     assign EN_RF_B   = ~(RSTFL & ~CLK & ~d9 & d13);
 
     // Copy: closes at 8 ns, or at 9 ns, 1 ns after the reset, when a target is reset; the
@@ -162,9 +171,9 @@ module krelog_phases (
     // Cr_128 floats from the load until trial 1 grounds it.
     logic [7:0] bottom_busy;
 
-    assign EN_BF       = (BF & {8{copy_tap}}) | (bf_before & {8{~CLK & d7}});
+    assign EN_BF       = ((BF & {8{copy_tap}}) | (bf_before & {8{~CLK & d7}})) & ~{8{clearing}};
     assign bottom_busy = (BF & {8{free_tap}}) | (bf_before & {8{~CLK & d8}});
-    assign EN_BS_B     = bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0};
+    assign EN_BS_B     = (bottom_busy | {LOAD | (cr7_wait & ~bf_before[7]), 7'b0}) & ~{8{clearing}};
 
     // Top plates change only while their node is reset or loaded
     // The sequencer moves its attachment at the decision, while the follower input
@@ -186,8 +195,8 @@ module krelog_phases (
         end
     end
 
-    assign EN_TA = top_a | {7{PARK}};
-    assign EN_TB = top_b | {8{PARK}};
+    assign EN_TA = top_a | {7{PARK | clearing}};
+    assign EN_TB = top_b | {8{PARK | clearing}};
 
     // Follower input: in the high half the old switch opens at 3 ns and the new one
     // closes at 5 ns; in the low half they wait for the last copy switch and move

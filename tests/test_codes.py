@@ -18,8 +18,9 @@ NAMES = ["vin", "smp", "done"] + [f"code{bit}" for bit in range(7, -1, -1)]
 def write_run(path, levels, results, period=1.2e-6, step=1e-9, held=None):
     """A fake run: each conversion samples at 250 ns and raises DONE at 1150 ns.
 
-    With held values, the holder of each code carries its value over the last cycle before
-    DONE, the other side sits one step away, and both are reloaded to 0.8 V at DONE.
+    With held values, the holder of each code carries its value over the high half of the last
+    cycle before DONE, the other side sits one step away, both are cleared to 0 in the low half
+    (as the converter clears its array there) and reloaded to 0.8 V at DONE.
     """
     time = np.arange(0, period * len(levels) + 50e-9, step)
     names = NAMES + (["a", "b"] if held is not None else [])
@@ -36,9 +37,12 @@ def write_run(path, levels, results, period=1.2e-6, step=1e-9, held=None):
             holder, other = ("a", "b") if (8 - bin(code).count("1")) % 2 == 0 else ("b", "a")
             waves[holder][inside] = 0.3
             waves[other][inside] = 0.3
-            last = inside & (time >= start + 1050e-9) & (time < start + 1150e-9)
+            last = inside & (time >= start + 1050e-9) & (time < start + 1100e-9)
             waves[holder][last] = held[index]
             waves[other][last] = held[index] * (1.0182 if code & 1 else 1 / 1.0182)
+            cleared = inside & (time >= start + 1100e-9) & (time < start + 1150e-9)
+            waves[holder][cleared] = 0.0
+            waves[other][cleared] = 0.0
             waves[holder][inside & (time >= start + 1150e-9)] = 0.8
             waves[other][inside & (time >= start + 1150e-9)] = 0.8
     columns = []

@@ -1,0 +1,21 @@
+First conversion after a wake-up at ss_cold
+===========================================
+
+Open. The wake bench at ss_cold converts 8 mV to 4 in the first conversion after the power-down release and
+to 3 in the next two (ideal 1), so its first valid code comes 2.96 us after the release against 2 us. The
+array starts empty in all three (the array is cleared at the end of each conversion, note
+ratio-capacitors-carried-into-the-next-conversion), so what differs is a state that is still settling after
+the release.
+
+What was read: a probe deck of the wake run (with the 4 um trim, codes 4, 4 and 5) saved VNEG, F, FIN, VS, A
+and B at 0.5 ns steps. The rail moves about 6 mV during the first conversion's trials and is steady after it,
+and VS before each decision differs by up to 22 uV from one conversion to the next. At trial 7 F stood
+0.150 mV above VS in the first conversion and 0.139 mV above it in the second; read from the next trial's
+candidate, the first discarded and the second kept, so the comparator's threshold itself differed by more
+than 11 uV between the two. The 8 mV codes at ss_cold are two to three steps high, so the decisions there sit
+close to that threshold.
+
+Not isolated: whether the rail, the preamp's offset storage starting from its parked state, or the preamp's
+kickback on VS (review case 6 of the whole-range issue) makes the first conversion differ. Before the wider
+copy switch the same bench read 5, 5 and 5; the codes at 8 mV, ss_cold, sit near a step with any of these
+designs, so the bench's result there turns on tens of microvolts.
