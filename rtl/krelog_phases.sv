@@ -129,7 +129,7 @@ module krelog_phases (
     assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
     // Resets: target from 5 to 8 ns after GO, follower output 9 to 13 ns into the
-    // low half, both storage nodes while parked
+    // low half, both storage nodes while parked and in the low half of cycle 11
     // After a discard the follower input leaves the target at 3 ns, so the target
     // is reset only once the input switch has opened: a reset under the input
     // pulled the follower input to ground, and its 8 fF then took about 3 mV
