@@ -51,8 +51,8 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 ## Results
 
 Every figure below is on the schematic (no layout is drawn yet). The rows marked 049a417 come from one run of
-`.ci/run` on a clean clone of commit 049a417 (21 December 2026, 63 minutes of wall time on eight cores); the rest, whose circuits that
-commit did not change, from the clean-clone run of commit 75bda3e (50 minutes of wall time). Between the two the
+`.ci/run` on a clean clone of commit 049a417 (21 December 2026, 63 minutes of wall time on eight cores); the rest from the
+clean-clone run of commit 75bda3e (50 minutes of wall time). Between the two the
 follower input's early move was taken out (review DR-34), the wide copy switch went to 20 um with a new storage
 trim and nulling resistor (review DR-35), and the array is cleared at the end of each conversion (review DR-36).
 The table lists every row of the specification and the project's own design targets;
