@@ -90,7 +90,7 @@ the reasons for each open row are in `signoff/pending`.
 | pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 13.8 | 9.8, 19.2 | 6.2, 11.7 | met |
 | pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold (049a417) |
 | rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.01 | 0.17 | met |
-| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 1.3 | 1.5 | 22.6 | open at ff_hot |
+| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 1.3 | 1.6 | 22.5 | open at ff_hot (049a417) |
 | line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | printed |
 
 In the run of 049a417 the sixteen codes at tt are 179, 184, 189, 194, 199, 205, 210, 215, 220, 225, 231, 236,
