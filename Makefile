@@ -13,7 +13,7 @@ LOGIC_RTL := rtl/krelog_seq.sv rtl/krelog_phases.sv rtl/krelog_logic.sv
 GENERATED := krelog_cell krelog_drivers krelog_follower krelog_negrail krelog_preamp krelog_sampler
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic schematics-check test convert speed clean
+.PHONY: all netlists logic schematics-check test convert speed crossings clean
 
 all: netlists logic seq-synth logic-synth
 
@@ -70,3 +70,15 @@ speed: all
 
 clean:
 	rm -rf build
+
+# every block's shortest bench once at the crossings of process, supply, temperature and passives
+CROSSING_BENCHES := bias_start sampler comparator headroom negrail delay_line follower_loop speed
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_1v9,ff_hot_1v7 --out build/crossings
+	@{ echo "# Crossings"; echo; \
+	   echo "Written by \`make crossings\` from \`signoff sim benches/crossings.toml\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), schematic netlists."; \
+	   echo "ss_cold_1v9 is ss at -40 C and 1.9 V with resistors and capacitors low; ff_hot_1v7 is ff at 105 C and 1.7 V with them high."; \
+	   echo "Rows marked stretch are the project's design targets, and crossing_codes is the code error of the speed bench's three levels."; echo; \
+	   cat build/crossings/spec/table.md; } > doc/crossings.md
+	@echo "wrote doc/crossings.md"

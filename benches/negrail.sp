@@ -89,6 +89,8 @@ let load_ua = iload * 1e6
 let idd_ratio = ipump / iload
 
 * start: VNEG first below -0.3 V, and its average last outside 5 mV of the settled level
+* A rail that never starts leaves the measure empty, so it starts at 1 s and the start reads far out.
+let t_start = 1
 meas tran t_start when v(vneg)=-0.3 fall=1
 let start_ns = (t_start - t_release) * 1e9
 let outside = abs(v(vneg_avg) - vneg_v) gt 5m
@@ -109,6 +111,7 @@ let slope = deriv(v(xneg.vdeep))
 let t_cycle_end = t_edge + 100n
 meas tran slope_min min slope from=$&t_edge to=$&t_cycle_end
 let threshold = 0.02 * slope_min
+let t_on = 1
 meas tran t_on when slope=$&threshold fall=1 from=$&t_edge to=$&t_cycle_end
 * The end is the last time the rail still falls that fast, because a short blip of the
 * slope early in the transfer crosses the threshold and would end it too soon.
