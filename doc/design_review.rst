@@ -130,7 +130,9 @@ internal nodes over whole conversions.
      - The phase decoder toggles the pump's phases at every rising edge of the clock, and krelog_negrail is in
        the analog top. The output bias is 50 uA at tt, set by the active current (387 uA at tt with the pump),
        with 0.51 pF of compensation for 64 to 66 degrees into the trial-2 load.
-     - negrail driven by the logic's phases with the follower as its load, running, inject and wake at 8 mV
+     - negrail driven by the logic's phases with the follower as its load (row ``rail_top``, which the planted
+       fault pump_from_gated_line fails by clocking the pump from the delay line's first tap), running,
+       inject and wake at 8 mV
    * - DR-17
      - 8 mV at tt: the preamp's offset storage ended while F was still 2.3 mV above VS, so about 16 LSB of
        threshold was stored.
@@ -302,12 +304,18 @@ internal nodes over whole conversions.
        copy-switches-near-0v8-at-ss-cold).
      - conv16 at every corner; follower_loop ``copy_settle_ns`` and ``pm_copy_deg``
    * - DR-36
-     - Any level at ss_cold, from one conversion to the next: each ratio capacitor kept its last candidate
+     - Back-to-back conversions at tt: trial 1 was 1.15 LSB high (31 to 59 LSB at ss_cold), because B started
+       its copy at 805.7 mV and Cr_128's plates still differed by 2.7 mV at the share. The load lifted the
+       plate that held the last trial-1 candidate through three switches near 0.8 V in series.
+       Any level at ss_cold, from one conversion to the next: each ratio capacitor kept its last candidate
        into the next conversion, and the 3 ns target reset emptied Cr_64 only in part, so the charge its copy
        left depended on the conversion before (trial 2 at 0.8 V read -0.89 LSB after an 80 mV conversion and
        -0.30 after a 0.8 V one), and a 5 mV conversion after a 0.9 V one had its candidates 0.6 mV low.
      - serious
-     - In the low half of cycle 11, after the last decision, both storage nodes are reset with every ratio
+     - Cr_128's plates are shorted during the load by an LVT NMOS, and the load switches are NMOS with
+       half-size dummies, so both plates rise together and end within 0.03 mV of each other at the share at
+       every corner (note ratio-plate-charge-between-conversions).
+       In the low half of cycle 11, after the last decision, both storage nodes are reset with every ratio
        capacitor attached and its bottom plate on VSSA, as while parked. On the inject bench at ss_cold trial
        2 at 0.8 V then reads -0.93 and -0.84 LSB in the two cases, and the 5 mV conversion's trials lie
        within 0.12 LSB of the 8 mV conversion's, where they had been up to 6 LSB low (one run each).
@@ -319,6 +327,11 @@ internal nodes over whole conversions.
        conversion's trials, and at 8 mV the comparator's threshold differed by more than 11 uV between two
        conversions (a probe deck of the wake run with the 4 um trim).
      - major
-     - Not fixed; the state that differs was not isolated. Before the wider copy switch the same bench read 5,
-       5 and 5, and with the 4 um trim 4, 4 and 5.
+     - Not fixed. Before the wider copy switch the same bench read 5, 5 and 5, and with the 4 um trim 4, 4 and
+       5. A probe of the same release at ss_cold (input held at 8 mV, 0.5 ns step limit, VS, F and the
+       preamp's nodes saved) read 3 in its first conversion as in its second. In both conversions trials 7 and 8
+       discarded candidates 10 uV to 160 uV above VS, while the preamp's output read -40 mV at 10 uV of input,
+       so the comparator's threshold after the trials' swings lay 0.13 to 0.3 mV above VS. That threshold, and
+       not a state left from the release, puts 8 mV on the edge between codes 3 and 4, where tens of
+       microvolts decide the first code. The fix belongs with the comparator's recovery (DR-33).
      - wake at ss_cold (pending)
