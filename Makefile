@@ -72,7 +72,7 @@ clean:
 	rm -rf build
 
 # every block's shortest bench once at the crossings of process, supply, temperature and passives
-CROSSING_BENCHES := bias_start sampler comparator headroom negrail delay_line follower_loop speed
+CROSSING_BENCHES := bias_start sampler comparator headroom negrail delay_line follower_loop hold speed
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_1v9,ff_hot_1v7 --out build/crossings

@@ -119,9 +119,13 @@ internal nodes over whole conversions.
    * - DR-15
      - ff_hot, input stepped from 8 mV to 0.8 V after sampling: leakage of the off sampler switch moves VS.
      - serious
-     - The sampler bench measures droop over 900 ns with the input stepped after sampling; the model is to take
-       it as a parameter.
-     - sampler ``droop_uv``, wide_range (pending)
+     - The sampler bench measures VS's droop over 900 ns with the input stepped after sampling, and the hold
+       bench the holders' droop over the same window, with the cell's switches held by the drivers as between
+       trials. At ff_hot the holders rise by 58 uV (0.41 LSB at 8 mV), from the PMOS junctions and the off
+       load switch, and the input step adds nothing (signoff sim, one run a corner). The whole-converter benches
+       keep ngspice's default gmin, which puts about 1.8 pA across each reverse-biased junction on a holder, so
+       their holders drift faster than this bench's. The model is to take both droops as parameters.
+     - sampler ``droop_lsb_8mv``, hold ``droop_lsb_8mv`` (stretch row ``holder_droop``), wide_range (pending)
    * - DR-16
      - 8 mV at tt: the pump carries the whole output-stage bias (80 uA, 117 uA drawn from VDDA), and its P
        phase came from a gated delay line, so it never ran in the converter. The sink into VSSA is in triode
