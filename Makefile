@@ -80,5 +80,6 @@ crossings: all
 	   echo "Written by \`make crossings\` from \`signoff sim benches/crossings.toml\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d), schematic netlists."; \
 	   echo "ss_cold_1v9 is ss at -40 C and 1.9 V with resistors and capacitors low; ff_hot_1v7 is ff at 105 C and 1.7 V with them high."; \
 	   echo "Rows marked stretch are the project's design targets, and crossing_codes is the code error of the speed bench's three levels."; echo; \
-	   cat build/crossings/spec/table.md; } > doc/crossings.md
+	   cat build/crossings/spec/table.md; } > build/crossings.md
+	cp build/crossings.md doc/crossings.md
 	@echo "wrote doc/crossings.md"
