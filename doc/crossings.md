@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` from `signoff sim benches/crossings.toml` on commit 79da4d9 with uncommitted changes, 2026-12-21, schematic netlists.
+Written by `make crossings` from `signoff sim benches/crossings.toml` on commit bf966b0, 2026-12-21, schematic netlists.
 ss_cold_1v9 is ss at -40 C and 1.9 V with resistors and capacitors low; ff_hot_1v7 is ff at 105 C and 1.7 V with them high.
 Rows marked stretch are the project's design targets, and crossing_codes is the code error of the speed bench's three levels.
 
@@ -24,4 +24,5 @@ Rows marked stretch are the project's design targets, and crossing_codes is the 
 | movement of F at 8 mV from the rail's drift over a conversion after the first auto-zero | at most 7 | 0.50019 | uV | ff_hot_1v7 | 0.029077 | 0.50019 | met on the schematic (stretch) |
 | movement of F at 8 mV within 10 ns of the falling edge, where the copy switches open | at most 7 | 27.341 | uV | ff_hot_1v7 | 0.172 | 27.341 | missed on the schematic (stretch) |
 | GO to the delay line's last tap, which must pass before the falling edge after a late decision | at most 30 | 16.478 | ns | ff_hot_1v7 | 10.191 | 16.478 | met on the schematic (stretch) |
+| holders' movement at 8 mV over 900 ns with the input stepped to 0.8 V after sampling, F held by a source | at most 0.2 | 0.2648 | LSB | ff_hot_1v7 | 0.06816 | 0.2648 | missed on the schematic (stretch) |
 | code error of the three levels of the speed bench (0.2 V, 0.8 V, 0.45 V) | at most 1.5 | 1.1389 | LSB | ss_cold_1v9 | 1.1389 | 1.1389 | met on the schematic (stretch) |
