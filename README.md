@@ -50,71 +50,92 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 
 ## Results
 
-Every figure below is on the schematic (no layout is drawn yet). The rows marked 049a417 come from one run of
-`.ci/run` on a clean clone of commit 049a417 (21 December 2026, 63 minutes of wall time on eight cores); the rest from the
-clean-clone run of commit 75bda3e (50 minutes of wall time). Between the two the
-follower input's early move was taken out (review DR-34), the wide copy switch went to 20 um with a new storage
-trim and nulling resistor (review DR-35), and the array is cleared at the end of each conversion (review DR-36).
-The table lists every row of the specification and the project's own design targets;
-the reasons for each open row are in `signoff/pending`.
+Every figure below is on the schematic (no layout is drawn yet). Unless a row says "hand run", it comes from one
+run of `.ci/run` on a clean clone of commit bf966b0 (21 December 2026, 15 minutes of wall time on eight cores,
+HOME empty). The circuits are those of commit 049a417, so its figures equal that commit's clean-clone run. The
+table lists every row of the specification and the project's own design targets, and the reasons for each open
+row are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 | --- | --- | --- | --- | --- | --- |
-| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.00 | 1.25 | 1.14 | met (049a417) |
-| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.00 in every sample | | | met (049a417) |
-| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 0.56 | 1.16 | 0.96 | open (049a417) |
-| follower_stability: worst phase margin | 60 deg min | 68.8 | 62.4 | 66.5 | met (049a417) |
+| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.00 | 1.25 | 1.14 | met |
+| telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.00 in every sample | | | met |
+| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 0.56 | 1.16 | 0.96 | open, three attempts recorded |
+| follower_stability: worst phase margin | 60 deg min | 68.8 | 62.4 | 66.5 | met |
 | bias_startup: start-up after PD release or supply ramp | 500 ns | 170 | 173 | 163 | met |
 | follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 307 | 59 | 554 | met |
 | preamp_headroom | 50 mV min | 325 | 100 | 549 | met |
 | parked: VDDA current, PD high, clock stopped | 1 uA | 0.004 | 0.002 | 0.74 | met |
-| wake_up: PD release to the first valid conversion (8 mV and 0.5 V) | 2 us | 1.76 | 2.96 | 1.76 | open at ss_cold (049a417, review DR-37) |
-| running: active current at 10 MHz | 400 uA | 391.9 | | | met (049a417) |
+| wake_up: PD release to the first valid conversion (8 mV and 0.5 V) | 2 us | 1.76 | 2.96 | 1.76 | open at ss_cold, three attempts recorded (review DR-37) |
+| running: active current at 10 MHz, conversion at 0.17 V | 400 uA | 391.9 | | | met |
 | wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, hand run on the first cut |
 | model_agreement: model against transistor codes | 1 LSB | 2 | | | open, hand run on the first cut |
 | sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
-| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met (049a417) |
+| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
 | wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first cut |
 | wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first cut |
-| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 26.4 | 29.5 | 29.1 | met (049a417) |
-| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 56.5 | 57.6 | 32.3 | open (049a417) |
+| rail_top (project row): VNEG's highest after the first auto-zero | -0.3 V max | -0.55 | -0.63 | -0.46 | met |
+| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 26.4 | 29.5 | 29.1 | met |
+| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 56.5 | 57.6 | 32.3 | open |
 | sampler_pedestal (project target): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open |
-| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 0.56 | 1.16 | 0.96 | open (049a417) |
-| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 0 | 255, 0 | 255, 0 | met (049a417) |
-| latch_resolve (design target): latch decision on 1 mV | 3 ns | 0.74 | 0.97 | 0.62 | printed |
-| comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | printed |
+| holder_droop (design target): holders at 8 mV over 900 ns, input stepped after sampling | 0.2 LSB | 0.03 | 0.01 | 0.40 | open at ff_hot |
+| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 0.56 | 1.16 | 0.96 | open |
+| code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 0 | 255, 0 | 255, 0 | met |
+| latch_resolve (design target): latch decision on 1 mV | 3 ns | 0.74 | 0.97 | 0.62 | met |
+| comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | open |
 | pump_rail (project target): settled VNEG with the follower as load | -0.25 V max | -0.56 | -0.64 | -0.47 | met |
-| rail_top, rail_floor (project targets): VNEG's highest after the first auto-zero, and its lowest | -0.3, -1.0 V | -0.55, -0.57 | -0.63, -0.65 | -0.46, -0.49 | met |
+| rail_floor (project target): VNEG's lowest | -1.0 V min | -0.57 | -0.65 | -0.49 | met |
 | pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 13.8 | 9.8, 19.2 | 6.2, 11.7 | met |
-| pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold (049a417) |
+| pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold |
 | rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.01 | 0.17 | met |
-| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 1.3 | 1.6 | 22.5 | open at ff_hot (049a417) |
-| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | printed |
+| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 1.3 | 1.6 | 22.5 | open at ff_hot |
+| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | met |
 
-In the run of 049a417 the sixteen codes at tt are 179, 184, 189, 194, 199, 205, 210, 215, 220, 225, 231, 236,
-241, 246, 251 and 255 for levels spaced evenly in log from 200 mV to 0.8 V, against 179, 184, 189, 195, 200, 205,
-210, 215, 220, 225, 230, 236, 241, 246, 251 and 255 from the ideal law; the worst error is the -1 LSB of the
-saturated code at 0.8 V. At ss_cold codes are one step high at a few levels and at ff_hot one step low at a few,
-because the storage trim is centred between the corners (note copy-switches-near-0v8-at-ss-cold). Each
-mismatch sample prints the sum of its sixteen held values, now read before the end-of-conversion clear, and
-these sums spread from 7014 mV to 7029 mV over the eight samples (7004 mV to 7026 mV in the run of 75bda3e). At
-8 mV the wake bench's codes are 0 at tt and ff_hot against an ideal 1, and at ss_cold 4 in the first conversion
-after the release and 3 after it (review DR-37). One sixteen-level run cost 1860 CPU seconds at tt, 1899 at
-ss_cold and 1802 at ff_hot (the transient analysis time ngspice prints, eight runs sharing eight cores).
+The sixteen codes at tt are 179, 184, 189, 194, 199, 205, 210, 215, 220, 225, 231, 236, 241, 246, 251 and 255
+for levels spaced evenly in log from 200 mV to 0.8 V, against 179, 184, 189, 195, 200, 205, 210, 215, 220, 225,
+230, 236, 241, 246, 251 and 255 from the ideal law. The worst error is the -1 LSB of the saturated code at
+0.8 V. At ss_cold codes are one step high at a few levels and at ff_hot one step low at a few, because the
+storage trim is centred between the corners (note copy-switches-near-0v8-at-ss-cold). Each mismatch sample
+prints the sum of its sixteen held values, read before the end-of-conversion clear, and these sums spread from
+7014 mV to 7029 mV over the eight samples. At 8 mV the wake bench's codes are 0 at tt and ff_hot against an
+ideal 1, and at ss_cold 4 in the first conversion after the release and 3 after it, because the comparator's
+threshold after the trials' swings of F lies 0.13 to 0.3 mV above VS there (review DR-37).
+
+One sixteen-level run took 413 CPU seconds at tt (415,157 iterations, 108,469 time points), 417 at ss_cold
+(420,606 iterations, 108,771 time points) and 398 at ff_hot (402,366 iterations, 104,988 time points), and the
+eight mismatch samples 379 to 426 seconds, eleven runs sharing the eight cores. The same design took 1860 CPU
+seconds at tt in the clean-clone run of 049a417 on another machine, so compare runs by their time points and
+iterations, which repeat.
+
+You can run every block's shortest bench at the crossings of the specification's ranges, ss at -40 C and 1.9 V
+with the passives low and ff at 105 C and 1.7 V with them high, by `make crossings` (about 4 minutes of wall
+time on eight cores). It writes `doc/crossings.md`. In the run of commit bf966b0 every binding row held there,
+and the three-level speed bench read 1.14 LSB at both crossings. Four design targets that are already open
+missed there too (follower_gain_8mv, pump_current, rail_fall and holder_droop), and the sampler's pedestal read
+0.44 and 0.89 LSB, which is listed in `signoff/pending`.
 
 The follower's stability, gain and settling figures come from its own bench, in which every case sinks into
 its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
 load built from the cell's devices. The phase margins come from a multi-tone transient, and only the 1 kHz
-loop gain from an AC run, on the rail's mean level. Where this bench differs from the top it says so here: its
+loop gain from an AC run, on the rail's mean level. Where this bench differs from the top it says so here. Its
 copy cases reset F together with the target before the copy, while in the top F still stands at the holder when
-the copy of trial 2 onwards starts (in trial 1 it starts from the input, review DR-34), and its copy gate is an ideal edge, so copy_settle is a design-target figure and not the
-top's. The negative rail's figures come from its own bench on the logic's pump phases, with the follower at
-8 mV as its load and both copy gates held high, so the follower's bypass stays closed there while in the top it
-opens in every copy. The comparator is measured on its own bench with
-ideal gate edges. Figures marked "hand run" come from single runs of the benches in `benches/model` by the make
-targets `model-bench` and `model-agreement` on the first-cut drivers; they are not part of CI yet.
+the copy of trial 2 onwards starts (in trial 1 it starts from the input, review DR-34), and its copy gate is an
+ideal edge, so copy_settle is a design-target figure and not the top's. The negative rail's figures come from
+its own bench on the logic's pump phases, with the follower at 8 mV as its load and both copy gates held high,
+so the follower's bypass stays closed there while in the top it opens in every copy. The hold bench drives the
+cell's switches through the drivers in the state between trials, but F is a source there, so holder_droop is a
+design target. The comparator is measured on its own bench with ideal gate edges. Figures marked "hand run"
+come from single runs of the benches in `benches/model` by the make targets `model-bench` and `model-agreement`
+on the first-cut drivers; they are not part of CI yet.
+
+Two faults are planted by `signoff run` in a copy of the project, and both are caught in the run of bf966b0.
+
+| Fault | Slip | Row that fails |
+| --- | --- | --- |
+| bias_kick_gate | the bias start-up device's gate on VSSA | bias_startup |
+| pump_from_gated_line | the pump clocked from the delay line's first tap, as in the first cut | rail_top |
 
 ## Using it
 
