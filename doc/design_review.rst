@@ -124,7 +124,10 @@ internal nodes over whole conversions.
        trials. At ff_hot the holders rise by 58 uV (0.41 LSB at 8 mV), from the PMOS junctions and the off
        load switch, and the input step adds nothing (signoff sim, one run a corner). The whole-converter benches
        keep ngspice's default gmin, which puts about 1.8 pA across each reverse-biased junction on a holder, so
-       their holders drift faster than this bench's. The model is to take both droops as parameters.
+       their holders drift faster than this bench's. The sampler's droop figure reads 0.95, 27 and 0.04 LSB
+       at tt, ss_cold and ff_hot (clean-clone run of bf966b0). At ss_cold its window starts 20 ns after the
+       sampling edge, while VS is still about 3.9 mV from its final level, so that figure holds settling as well
+       as droop (open). The model is to take both droops as parameters.
      - sampler ``droop_lsb_8mv``, hold ``droop_lsb_8mv`` (stretch row ``holder_droop``), wide_range (pending)
    * - DR-16
      - 8 mV at tt: the pump carries the whole output-stage bias (80 uA, 117 uA drawn from VDDA), and its P
