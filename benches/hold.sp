@@ -75,53 +75,37 @@ cfin fin 0 8f
 set num_threads=1
 save xcell.a xcell.b
 
-* measure the droop with the input stepped to 0.8 V after sampling
+* measure the droop with the input stepped to 0.8 V after sampling, then left at 8 mV
 * Steps are held to 1 ns. The holders moved by the same amount to 0.01 uV as with
 * 50 ps steps, at a twentieth of the time.
-tran 1n 1.12u
-let a_from = 1e3
-let a_to = 1e3
-let b_from = 1e3
-let b_to = 1e3
-meas tran a_from find v(xcell.a) at=$&tfrom
-meas tran a_to find v(xcell.a) at=$&tto
-meas tran b_from find v(xcell.b) at=$&tfrom
-meas tran b_to find v(xcell.b) at=$&tto
-let step_ok = (a_from lt 1e2) & (a_to lt 1e2) & (b_from lt 1e2) & (b_to lt 1e2)
-let move_a = 1e6 * (a_to - a_from)
-let move_b = 1e6 * (b_to - b_from)
-if step_ok eq 0
-  echo hold: a measure of the stepped run failed
-  let move_a = 1e6
-  let move_b = 1e6
+set moves = ( )
+foreach step 0.8 8m
+  alterparam vstep=$step
+  reset
+  tran 1n 1.12u
+  let a_from = 1e3
+  let a_to = 1e3
+  let b_from = 1e3
+  let b_to = 1e3
+  meas tran a_from find v(xcell.a) at=$&tfrom
+  meas tran a_to find v(xcell.a) at=$&tto
+  meas tran b_from find v(xcell.b) at=$&tfrom
+  meas tran b_to find v(xcell.b) at=$&tto
+  let measured = (a_from lt 1e2) & (a_to lt 1e2) & (b_from lt 1e2) & (b_to lt 1e2)
+  let move_a = 1e6 * (a_to - a_from)
+  let move_b = 1e6 * (b_to - b_from)
+  if measured eq 0
+    echo hold: a measure of the run with the input at $step failed
+    let move_a = 1e6
+    let move_b = 1e6
+  end
+  set moves = ( $moves "$&move_a" "$&move_b" )
+  rusage traniter trantime tranpoints
 end
-set droop_a = "$&move_a"
-set droop_b = "$&move_b"
-rusage traniter trantime tranpoints
-
-* repeat with the input left at 8 mV
-alterparam vstep=8m
-reset
-tran 1n 1.12u
-let a_from = 1e3
-let a_to = 1e3
-let b_from = 1e3
-let b_to = 1e3
-meas tran a_from find v(xcell.a) at=$&tfrom
-meas tran a_to find v(xcell.a) at=$&tto
-meas tran b_from find v(xcell.b) at=$&tfrom
-meas tran b_to find v(xcell.b) at=$&tto
-let flat_ok = (a_from lt 1e2) & (a_to lt 1e2) & (b_from lt 1e2) & (b_to lt 1e2)
-let move_a = 1e6 * (a_to - a_from)
-let move_b = 1e6 * (b_to - b_from)
-if flat_ok eq 0
-  echo hold: a measure of the flat run failed
-  let move_a = 1e6
-  let move_b = 1e6
-end
-set droop_a_flat = "$&move_a"
-set droop_b_flat = "$&move_b"
-rusage traniter trantime tranpoints
+set droop_a = $moves[1]
+set droop_b = $moves[2]
+set droop_a_flat = $moves[3]
+set droop_b_flat = $moves[4]
 
 * take the worst movement in steps at 8 mV, 144 uV each
 let worst_uv = max(abs($droop_a), abs($droop_b))

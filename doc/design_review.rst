@@ -121,7 +121,7 @@ internal nodes over whole conversions.
      - serious
      - The sampler bench measures VS's droop over 900 ns with the input stepped after sampling, and the hold
        bench the holders' droop over the same window, with the cell's switches held by the drivers as between
-       trials. At ff_hot the holders rise by 58 uV (0.41 LSB at 8 mV), from the PMOS junctions and the off
+       trials. At ff_hot the holders rise by 58 uV (0.40 LSB at 8 mV), from the PMOS junctions and the off
        load switch, and the input step adds nothing (signoff sim, one run a corner). The whole-converter benches
        keep ngspice's default gmin, which puts about 1.8 pA across each reverse-biased junction on a holder, so
        their holders drift faster than this bench's. The sampler's droop figure reads 0.95, 27 and 0.04 LSB
