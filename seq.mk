@@ -6,7 +6,7 @@ SEQ_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 SEQ_TT_LIB  := $(SEQ_LIB_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS   := $(SEQ_LIB_DIR)/spice/sky130_fd_sc_hd.spice
 SEQ_PORTS   := CLK RST_N PD START DP DN Q CODE DONE READY SMP LOAD AZ OS FINV FINA FINB \
-               COPYA COPYB RSTA RSTB RSTFH RSTFL BF ATA ATB LEN
+               COPYA COPYB RSTA RSTB BF ATA ATB LEN
 SEQ_FLOW    := $(CURDIR)/$(SEQ_BUILD)/flow
 SEQ_FLOW_RESULTS := $(SEQ_FLOW)/results/sky130hd/krelog_seq/base
 

@@ -55,7 +55,8 @@ vlat lat_d 0 pulse(0 {pvd} {tlat} 0.3n 0.3n 49.7n 100n)
 rlat lat_d latch 100
 
 * comparator
-xpre f vs outp outn os osb pd vbp vdda_p 0 krelog_preamp
+* copy gates held open, so the equalizers stay off
+xpre f vs outp outn os osb vdda_p vdda_p pd vbp vdda_p 0 krelog_preamp
 xlat outp outn latch dp dn q qb vdda_l 0 krelog_latch
 cdp dp 0 20f
 cdn dn 0 20f

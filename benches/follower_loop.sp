@@ -15,7 +15,7 @@ XF fin f az az_b cm_b vdda 0 vbp vbn vneg vdda 0 krelog_follower
 * trial-2 load on target B as drawn in krelog_cell
 * Cr_64 has its top plate on the target and its bottom plate on F during the copy.
 * One copy pair drives the wide and the last copy switch and the bottom-plate switch,
-* and one reset drives the target and F resets and the bottom plate's share switch.
+* and one reset drives the target reset and the bottom plate's share switch.
 .subckt trial2_load f b reset copy copy_b high vdda
 XCSB b 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=49 m=49
 XCTBR b 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=6.0 MF=1 m=1
@@ -59,8 +59,6 @@ XDCMBN b copy_b b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XDCMBP b copy b vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XSRF f reset 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 CWIREF f 0 100f m=1
 .ends
 
@@ -79,7 +77,7 @@ RAZ az_src az 200
 VAZB azb_src 0 pwl(0 {vdig} 500n {vdig} 501n 0 700n 0 701n {vdig})
 RAZB azb_src azb 200
 
-* target and F reset for 3 ns from 5 ns after a clock edge, as the top resets a target, then copy from 8 ns on
+* target reset for 3 ns from 5 ns after a clock edge, as the top resets a target, then copy from 8 ns on
 VRST rst_src 0 pwl(0 0 804n 0 805n {vdig} 807n {vdig} 808n 0)
 RRST rst_src rst 200
 VCPY cpy_src 0 pwl(0 0 808n 0 809n {vdig})

@@ -12,7 +12,7 @@ vinn inn_s 0 {vin}
 rinp inp_s inp 500
 rinn inn_s inn 1k
 cinn inn 0 2p
-xpre inp inn outp outn 0 vdda pd vbp vdda 0 krelog_preamp
+xpre inp inn outp outn 0 vdda vdda vdda pd vbp vdda 0 krelog_preamp
 cop outp 0 5f
 con outn 0 5f
 

@@ -40,14 +40,14 @@ cpreamp vs 0 40f
 vhigh high 0 {vdig}
 xdrivers 0 0 0 0 0 0 0 0 high 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 high 0 0 0 high high high 0 0 0 0 0 0 0 0 high
++ 0 high 0 0 0 high high 0 0 0 0 0 0 0 0 high
 + l l_b hv hv_b cwa cwa_b cwb cwb_b cma cma_b cmb cmb_b fa fa_b fb fb_b fv fv_b tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0
 + tb7_b tb6_b tb5_b tb4_b tb3_b tb2_b tb1_b tb0_b ta6 ta5 ta4 ta3 ta2 ta1 ta0 ta6_b ta5_b ta4_b ta3_b ta2_b ta1_b
 + ta0_b bf7 bf6 bf5 bf4 bf3 bf2 bf1 bf0 bf7_b bf6_b bf5_b bf4_b bf3_b bf2_b bf1_b bf0_b drv_samp drv_samp_b
-+ drv_bot drv_bot_b azon azon_b oson oson_b hs ra rb rf bs7 bs6 bs5 bs4 bs3 bs2 bs1 bs0 latch pda d3 d5_b d6 d7_b
-+ d8 d9_b d13 vddd 0 krelog_drivers
++ drv_bot drv_bot_b azon azon_b oson oson_b hs ra rb bs7 bs6 bs5 bs4 bs3 bs2 bs1 bs0 latch pda d3 d5_b d6 d7_b
++ d8 d9_b vddd 0 krelog_drivers
 
-xcell vref vs f fin l l_b ra rb rf cwa cwa_b cwb cwb_b cma cma_b cmb cmb_b fa fa_b fb fb_b fv fv_b hv hv_b hs tb7
+xcell vref vs f fin l l_b ra rb cwa cwa_b cwb cwb_b cma cma_b cmb cmb_b fa fa_b fb fb_b fv fv_b hv hv_b hs tb7
 + tb6 tb5 tb4 tb3 tb2 tb1 tb0 tb7_b tb6_b tb5_b tb4_b tb3_b tb2_b tb1_b tb0_b ta6 ta5 ta4 ta3 ta2 ta1 ta0 ta6_b
 + ta5_b ta4_b ta3_b ta2_b ta1_b ta0_b bf7 bf6 bf5 bf4 bf3 bf2 bf1 bf0 bf7_b bf6_b bf5_b bf4_b bf3_b bf2_b bf1_b
 + bf0_b bs7 bs6 bs5 bs4 bs3 bs2 bs1 bs0 vdda 0 krelog_cell

@@ -31,10 +31,10 @@ set_false_path -hold -from [get_ports {PD RST_N}]
 # DP and DN carry no clock because the latch times them, and the outputs they
 # steer get no external delay, so that 1.5 ns bounds the logic alone without
 # clock uncertainty.
-set live_outputs [get_ports {FINA FINB COPYA COPYB RSTA RSTB RSTFH BF* ATA* ATB*}]
+set live_outputs [get_ports {FINA FINB COPYA COPYB RSTA RSTB BF* ATA* ATB*}]
 set_max_delay 1.5 -from [get_ports {DP DN}] -to $live_outputs
 
 # Registered outputs
 # The switch drivers sit next to the block and clock nothing.
-set registered_outputs [get_ports {CODE* DONE READY SMP LOAD AZ OS FINV RSTFL LEN}]
+set registered_outputs [get_ports {CODE* DONE READY SMP LOAD AZ OS FINV LEN}]
 set_output_delay 0.0 -clock clk $registered_outputs

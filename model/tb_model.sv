@@ -17,7 +17,7 @@ module tb_model;
     logic [7:0] CODE, BF, ATB;
     logic [6:0] ATA;
     logic DONE, READY, SMP, LOAD, AZ, OS, FINV, FINA, FINB, COPYA, COPYB;
-    logic RSTA, RSTB, RSTFH, RSTFL, LEN, DP, DN, Q;
+    logic RSTA, RSTB, LEN, DP, DN, Q;
     real  VS, VA, VB;
     int   model_errors;
 

@@ -21,7 +21,7 @@ module tb_seq;
     logic [7:0] CODE, BF, ATB;
     logic [6:0] ATA;
     logic DONE, READY, SMP, LOAD, AZ, OS, FINV, FINA, FINB, COPYA, COPYB;
-    logic RSTA, RSTB, RSTFH, RSTFL, LEN, DP, DN, Q;
+    logic RSTA, RSTB, LEN, DP, DN, Q;
     real  VS, VA, VB;
     int   model_errors;
 
@@ -32,9 +32,9 @@ module tb_seq;
         .ATA, .ATB, .LEN, .DP, .DN, .Q, .VS, .VA, .VB, .errors(model_errors)
     );
 
-    logic [36:0] phases;
+    logic [34:0] phases;
     assign phases = {SMP, LOAD, AZ, OS, FINV, FINA, FINB, COPYA, COPYB, RSTA, RSTB,
-                     RSTFH, RSTFL, BF, ATA, ATB, LEN};
+                     BF, ATA, ATB, LEN};
 
     int failures = 0;
 
@@ -93,8 +93,8 @@ module tb_seq;
             ref_cycle = (ref_cycle + 1) % 12;
     end
 
-    function automatic logic [36:0] expected(input int c, input int part);
-        logic smp, load, finv, fina, finb, copya, copyb, rsta, rstb, rstfh, rstfl, len;
+    function automatic logic [34:0] expected(input int c, input int part);
+        logic smp, load, finv, fina, finb, copya, copyb, rsta, rstb, len;
         logic [7:0] bf, atb;
         logic [6:0] ata;
         logic holder_a [1:8];
@@ -113,8 +113,7 @@ module tb_seq;
         load  = c <= 1;
         finv  = c <= 2;
         len   = (c == 3 && part == 2) || (c >= 4 && c <= 10) || (c == 11 && part < 2);
-        rstfl = c >= 3 && c <= 10 && part == 2;
-        {fina, finb, copya, copyb, rsta, rstb, rstfh, bf} = '0;
+        {fina, finb, copya, copyb, rsta, rstb, bf} = '0;
 
         if (c == 3) begin
             fina  = part < 2;
@@ -138,7 +137,6 @@ module tb_seq;
                 copyb = !target_a[trial];
                 rsta  = target_a[trial];
                 rstb  = !target_a[trial];
-                rstfh = 1'b1;
                 bf[8 - trial] = 1'b1;
             end
         end
@@ -152,11 +150,11 @@ module tb_seq;
             end
 
         return {smp, load, load, smp, finv, fina, finb, copya, copyb, rsta, rstb,
-                rstfh, rstfl, bf, ata, atb, len};
+                bf, ata, atb, len};
     endfunction
 
     task automatic check_phases(input int part);
-        logic [36:0] want;
+        logic [34:0] want;
         if (!checking || PD || !RST_N)
             return;
         want = expected(ref_cycle, part);

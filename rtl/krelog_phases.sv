@@ -12,7 +12,6 @@ module krelog_phases (
     input  logic       D7_B,
     input  logic       D8,
     input  logic       D9_B,
-    input  logic       D13,
     // sequencer phases
     input  logic       SMP,
     input  logic       LOAD,
@@ -25,8 +24,6 @@ module krelog_phases (
     input  logic       COPYB,
     input  logic       RSTA,
     input  logic       RSTB,
-    input  logic       RSTFH,
-    input  logic       RSTFL,
     input  logic [7:0] BF,
     input  logic [6:0] ATA,
     input  logic [7:0] ATB,
@@ -54,7 +51,6 @@ module krelog_phases (
     output logic       EN_HS_B,
     output logic       EN_RA_B,
     output logic       EN_RB_B,
-    output logic       EN_RF_B,
     output logic [7:0] EN_BS_B,
     output logic       LATCH_B,
     // negative rail pump phases
@@ -112,7 +108,7 @@ module krelog_phases (
     // the high half. GO falls with the copy enables at the falling edge, and the
     // taps then return one by one and count the low half. A tap is high while the
     // line is out, so it has passed in the high half and returned in the low half.
-    logic d3, d5, d6, d7, d8, d9, d13;
+    logic d3, d5, d6, d7, d8, d9;
 
     assign GO  = COPYA | COPYB | (CLK & FINV);
     assign d3  = D3;
@@ -121,23 +117,20 @@ module krelog_phases (
     assign d7  = ~D7_B;
     assign d8  = D8;
     assign d9  = ~D9_B;
-    assign d13 = D13;
 
     // Load and half step: load closes first and opens first
-    assign EN_LOAD = LOAD;
+    // In the first load cycle the load waits for d3, so the top plates that the
+    // clear attached have opened before VREF reaches the storage nodes.
+    assign EN_LOAD = LOAD & (load_before | ~CLK | d3);
     assign EN_HV   = (LOAD & ~(~load_before & CLK & ~d5)) | (load_before & ~LOAD & CLK & ~d3);
     assign EN_HS_B = LOAD | (load_before & CLK & ~d5);
 
-    // Resets: target from 5 to 8 ns after GO, follower output 9 to 13 ns into the
-    // low half, both storage nodes while parked and in the low half of cycle 11
+    // Resets: target from 5 to 8 ns after GO, both storage nodes while parked and
+    // in the low half of cycle 11
     // After a discard the follower input leaves the target at 3 ns, so the target
     // is reset only once the input switch has opened: a reset under the input
     // pulled the follower input to ground, and its 8 fF then took about 3 mV
     // from a 0.8 V holder at every discard.
-    // The output is reset only once the follower input has settled on the target.
-    // A follower forced off its operating point no longer bootstraps its input
-    // pair, and an input switch closing then shares the pair's gate charge with
-    // the held node.
     // In the low half of cycle 11, after the last decision, both storage nodes are
     // reset with every ratio capacitor attached and its bottom plate on VSSA, as while
     // parked, so each conversion starts from the same empty array. Without it a ratio
@@ -150,7 +143,6 @@ module krelog_phases (
     assign clearing  = len_before & ~LEN & ~CLK;
     assign EN_RA_B   = ~((RSTA & d5 & ~d8) | PARK | clearing);
     assign EN_RB_B   = ~((RSTB & d5 & ~d8) | PARK | clearing);
-    assign EN_RF_B   = ~(RSTFL & ~CLK & ~d9 & d13);
 
     // Copy: closes at 8 ns, or at 9 ns, 1 ns after the reset, when a target is reset; the
     // wide switch opens with the decision's end, the last switch 6 ns later
@@ -185,8 +177,10 @@ module krelog_phases (
     logic [6:0] top_a;
     logic [7:0] top_b;
 
+    // The clear empties the latch too, so the last trial's attachments do not
+    // return when the clear ends at the rising edge.
     always_latch begin
-        if (PARK) begin
+        if (PARK | clearing) begin
             top_a = '0;
             top_b = '0;
         end else if (CLK & d5) begin

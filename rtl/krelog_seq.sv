@@ -24,8 +24,6 @@ module krelog_seq (
     output logic       COPYB,
     output logic       RSTA,
     output logic       RSTB,
-    output logic       RSTFH,
-    output logic       RSTFL,
     output logic [7:0] BF,
     output logic [6:0] ATA,
     output logic [7:0] ATB,
@@ -181,8 +179,7 @@ module krelog_seq (
     localparam int HALF_FINB  = 3;
     localparam int HALF_COPYB = 4;
     localparam int HALF_BF7   = 5;
-    localparam int HALF_RSTFL = 6;
-    localparam int HALVES     = 7;
+    localparam int HALVES     = 6;
 
     logic [HALVES-1:0] high_half, low_half, rise_q, fall_q, half;
     logic              holding;
@@ -205,7 +202,6 @@ module krelog_seq (
         low_half[HALF_OS]    = awake && cycle <= 4'd1;
         low_half[HALF_FINA]  = cycle >= 4'd3 && target_a_next;
         low_half[HALF_FINB]  = cycle >= 4'd3 && !target_a_next;
-        low_half[HALF_RSTFL] = cycle >= 4'd3 && cycle <= 4'd10;
     end
 
     always_ff @(posedge CLK or posedge park) begin
@@ -242,8 +238,6 @@ module krelog_seq (
     assign COPYB = half[HALF_COPYB] | steer_b;
     assign RSTA  = steer_a;
     assign RSTB  = steer_b;
-    assign RSTFH = resolved;
-    assign RSTFL = half[HALF_RSTFL];
     assign BF    = {half[HALF_BF7], trial_cap & {7{DP | DN}}};
 
     // Ratio capacitor attachment

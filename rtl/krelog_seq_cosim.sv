@@ -7,10 +7,10 @@
 module krelog_seq_cosim (
     input  logic [6:0]  inputs,
     output logic [31:0] outputs_high,
-    output logic [14:0] outputs_low
+    output logic [12:0] outputs_low
 );
 
-    logic [46:0] outputs;
+    logic [44:0] outputs;
     assign {outputs_high, outputs_low} = outputs;
 
     krelog_seq sequencer (
@@ -21,22 +21,20 @@ module krelog_seq_cosim (
         .DP    (inputs[2]),
         .DN    (inputs[1]),
         .Q     (inputs[0]),
-        .CODE  (outputs[46:39]),
-        .DONE  (outputs[38]),
-        .READY (outputs[37]),
-        .SMP   (outputs[36]),
-        .LOAD  (outputs[35]),
-        .AZ    (outputs[34]),
-        .OS    (outputs[33]),
-        .FINV  (outputs[32]),
-        .FINA  (outputs[31]),
-        .FINB  (outputs[30]),
-        .COPYA (outputs[29]),
-        .COPYB (outputs[28]),
-        .RSTA  (outputs[27]),
-        .RSTB  (outputs[26]),
-        .RSTFH (outputs[25]),
-        .RSTFL (outputs[24]),
+        .CODE  (outputs[44:37]),
+        .DONE  (outputs[36]),
+        .READY (outputs[35]),
+        .SMP   (outputs[34]),
+        .LOAD  (outputs[33]),
+        .AZ    (outputs[32]),
+        .OS    (outputs[31]),
+        .FINV  (outputs[30]),
+        .FINA  (outputs[29]),
+        .FINB  (outputs[28]),
+        .COPYA (outputs[27]),
+        .COPYB (outputs[26]),
+        .RSTA  (outputs[25]),
+        .RSTB  (outputs[24]),
         .BF    (outputs[23:16]),
         .ATA   (outputs[15:9]),
         .ATB   (outputs[8:1]),

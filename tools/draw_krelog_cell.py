@@ -26,7 +26,7 @@ def main(path):
 
     # ports
     sheet.ports(["VREF", "VS", "F", "FIN"], "inout")
-    gates = ["L", "L_B", "RA", "RB", "RF", "CWA", "CWA_B", "CWB", "CWB_B",
+    gates = ["L", "L_B", "RA", "RB", "CWA", "CWA_B", "CWB", "CWB_B",
              "CMA", "CMA_B", "CMB", "CMB_B", "FA", "FA_B", "FB", "FB_B", "FV", "FV_B", "HV", "HV_B", "HS"]
     gates += [f"TB{k}" for k in bits] + [f"TB{k}_B" for k in bits]
     gates += [f"TA{k}" for k in bits if k < 7] + [f"TA{k}_B" for k in bits if k < 7]
@@ -110,7 +110,6 @@ def main(path):
         mos(sheet, "n", f"DCM{node}N", node, f"CM{node}_B", node, "VSSA", 1.4,
             note="just under half size: at 10 mV the switch sends 7 % of its half toward F")
         mos(sheet, "p", f"DCM{node}P", node, f"CM{node}", node, "VDDA", 1.5)
-    mos(sheet, "n", "SRF", "F", "RF", "VSSA", "VSSA", 4, note="follower output to VSSA before it sources")
 
     # follower input selection
     tg(sheet, "SFA", "FIN", "A", "FA", "FA_B", 0.42, 0.42,

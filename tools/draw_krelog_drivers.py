@@ -10,7 +10,7 @@ from schematic import Schematic, mim, mos  # noqa: E402
 # delay line taps: name, delay from GO in ns, and the stage's resistor in um of res_high_po_0p35
 # with two capacitor units, set from tt runs of the delay_line bench; every second tap is inverted
 TAPS = [("D3", 3, 28.0), ("D5_B", 5, 17.0), ("D6", 6, 7.0), ("D7_B", 7, 7.5), ("D8", 8, 7.0),
-        ("D9_B", 9, 8.5), ("D13", 13, 46.0)]
+        ("D9_B", 9, 8.5)]
 
 BITS = list(range(7, -1, -1))
 
@@ -39,7 +39,7 @@ def main(path):
     # ports
     pairs = (["LOAD", "HV", "CWA", "CWB", "CMA", "CMB", "FA", "FB", "FV"] + [f"TB{k}" for k in BITS]
              + [f"TA{k}" for k in BITS if k < 7] + [f"BF{k}" for k in BITS] + ["SAMP", "BOT", "AZ", "OS"])
-    singles = ["HS", "RA", "RB", "RF"] + [f"BS{k}" for k in BITS]
+    singles = ["HS", "RA", "RB"] + [f"BS{k}" for k in BITS]
     sheet.ports(["GO", "PD"] + [f"E_{name}" for name in pairs] + [f"E_{name}_B" for name in singles]
                 + ["E_LATCH_B"], "in")
     outputs = ["L", "L_B", "HV", "HV_B", "CWA", "CWA_B", "CWB", "CWB_B", "CMA", "CMA_B", "CMB", "CMB_B",
@@ -81,7 +81,6 @@ def main(path):
     # gates of the NMOS switches, from enables that are low when closed
     inverter(sheet, "DRA", "E_RA_B", "RA", 4, "8 um target reset switches")
     inverter(sheet, "DRB", "E_RB_B", "RB", 4)
-    inverter(sheet, "DRF", "E_RF_B", "RF", 2, "4 um output reset switch")
     for name in ["HS"] + [f"BS{k}" for k in BITS]:
         inverter(sheet, f"D{name}", f"E_{name}_B", name)
 

@@ -41,11 +41,46 @@ def storage(sheet, name, driven, floating, note=""):
             note="half-size dummy" if side == 0 else "")
 
 
+def release_timer(sheet):
+    """EQ while a copy runs and for about 28 ns after its last switch opens."""
+    mos(sheet, "ph", "MCP1", "copying", "CMA_B", "VDDA", "VDDA", 0.42, note="high Vt, its gate swings to VDD only")
+    mos(sheet, "ph", "MCP2", "copying", "CMB_B", "VDDA", "VDDA", 0.42)
+    mos(sheet, "n", "MCN1", "copying", "CMA_B", "cn", "VSSA", 0.42)
+    mos(sheet, "n", "MCN2", "cn", "CMB_B", "VSSA", "VSSA", 0.42)
+    mos(sheet, "n", "MIN", "idle", "copying", "VSSA", "VSSA", 0.42)
+    mos(sheet, "p", "MIP", "idle", "copying", "VDDA", "VDDA", 1)
+
+    # delay from the end of the copy
+    # The ramp starts from VSSA in every trial, because the node is cleared while the copy runs.
+    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", "RDLY", {"P": "idle", "M": "delay", "B": "VSSA"},
+                 f"L={round(203 * UM_PER_KOHM, 1)} model=res_high_po_0p35 spiceprefix=X mult=1",
+                 "203 kOhm, 28 ns to mid-supply on 4 units")
+    mim(sheet, "CDLY", "delay", "VSSA", 4)
+    mos(sheet, "n", "MCLR", "delay", "copying", "VSSA", "VSSA", 1, note="clears the ramp while copying")
+    mos(sheet, "n", "MDN", "late_b", "delay", "VSSA", "VSSA", 0.42, 0.5, note="long channel, low crowbar on the ramp")
+    mos(sheet, "p", "MDP", "late_b", "delay", "VDDA", "VDDA", 1, 0.5)
+    mos(sheet, "n", "MLN", "late", "late_b", "VSSA", "VSSA", 0.42)
+    mos(sheet, "p", "MLP", "late", "late_b", "VDDA", "VDDA", 1)
+
+    # EQ low only once the copy has been over for the delay
+    mos(sheet, "p", "MQP1", "eq", "idle", "VDDA", "VDDA", 1)
+    mos(sheet, "p", "MQP2", "eq", "late", "VDDA", "VDDA", 1)
+    mos(sheet, "n", "MQN1", "eq", "idle", "qn", "VSSA", 0.84)
+    mos(sheet, "n", "MQN2", "qn", "late", "VSSA", "VSSA", 0.84)
+
+
+def equalizers(sheet):
+    """Stage outputs shorted while F is far from the candidate, so no stage saturates."""
+    for name, plus, minus in (("1", "a1p", "a1n"), ("2", "a2p", "a2n"), ("3", "OUTP", "OUTN")):
+        mos(sheet, "n", f"MEQ{name}", plus, "eq", minus, "VSSA", 1,
+            note="0.6 kOhm, a few mV of the stage's current step" if name == "1" else "")
+
+
 def main(path):
     sheet = Schematic("krelog preamp")
     sheet.ports(["INP", "INN"], "in")
     sheet.ports(["OUTP", "OUTN"], "out")
-    sheet.ports(["OS", "OS_B", "PD", "VBP"], "in")
+    sheet.ports(["OS", "OS_B", "CMA_B", "CMB_B", "PD", "VBP"], "in")
     sheet.ports(["VDDA", "VSSA"], "inout")
 
     # power-down switch, sink bias and reference
@@ -72,6 +107,10 @@ def main(path):
           notes=("two quarter units", "standard Vt matches better, its offset is divided by the first two gains", "0.4 V level, the latch input range"))
     wire_load(sheet, "CWP", "OUTP", "10f")
     wire_load(sheet, "CWN", "OUTN", "10f")
+
+    # equalizers and their release after the copy
+    equalizers(sheet)
+    release_timer(sheet)
 
     sheet.write(path)
 

@@ -11,10 +11,12 @@ C {devices/opin.sym} -600 80 0 0 {name=p_OUTP lab=OUTP}
 C {devices/opin.sym} -600 120 0 0 {name=p_OUTN lab=OUTN}
 C {devices/ipin.sym} -600 160 0 0 {name=p_OS lab=OS}
 C {devices/ipin.sym} -600 200 0 0 {name=p_OS_B lab=OS_B}
-C {devices/ipin.sym} -600 240 0 0 {name=p_PD lab=PD}
-C {devices/ipin.sym} -600 280 0 0 {name=p_VBP lab=VBP}
-C {devices/iopin.sym} -600 320 0 0 {name=p_VDDA lab=VDDA}
-C {devices/iopin.sym} -600 360 0 0 {name=p_VSSA lab=VSSA}
+C {devices/ipin.sym} -600 240 0 0 {name=p_CMA_B lab=CMA_B}
+C {devices/ipin.sym} -600 280 0 0 {name=p_CMB_B lab=CMB_B}
+C {devices/ipin.sym} -600 320 0 0 {name=p_PD lab=PD}
+C {devices/ipin.sym} -600 360 0 0 {name=p_VBP lab=VBP}
+C {devices/iopin.sym} -600 400 0 0 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -600 440 0 0 {name=p_VSSA lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=top}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
@@ -241,3 +243,105 @@ C {devices/capa.sym} 960 1400 0 0 {name=CWN value=10f m=1}
 C {devices/lab_pin.sym} 960 1370 0 0 {name=l150 lab=OUTN}
 C {devices/lab_pin.sym} 960 1430 0 0 {name=l151 lab=VSSA}
 T {wire-load estimate} 900 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1400 0 0 {name=MEQ1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1370 0 1 {name=l152 lab=a1p}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l153 lab=eq}
+C {devices/lab_pin.sym} 1460 1430 0 1 {name=l154 lab=a1n}
+C {devices/lab_pin.sym} 1460 1400 0 1 {name=l155 lab=VSSA}
+T {0.6 kOhm, a few mV of the stage's current step} 1380 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1400 0 0 {name=MEQ2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1370 0 1 {name=l156 lab=a2p}
+C {devices/lab_pin.sym} 1900 1400 0 0 {name=l157 lab=eq}
+C {devices/lab_pin.sym} 1940 1430 0 1 {name=l158 lab=a2n}
+C {devices/lab_pin.sym} 1940 1400 0 1 {name=l159 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MEQ3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l160 lab=OUTP}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l161 lab=eq}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l162 lab=OUTN}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l163 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1600 0 0 {name=MCP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l164 lab=copying}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l165 lab=CMA_B}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l166 lab=VDDA}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l167 lab=VDDA}
+T {high Vt, its gate swings to VDD only} -60 1645 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 1600 0 0 {name=MCP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1630 0 1 {name=l168 lab=copying}
+C {devices/lab_pin.sym} 460 1600 0 0 {name=l169 lab=CMB_B}
+C {devices/lab_pin.sym} 500 1570 0 1 {name=l170 lab=VDDA}
+C {devices/lab_pin.sym} 500 1600 0 1 {name=l171 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1600 0 0 {name=MCN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1570 0 1 {name=l172 lab=copying}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l173 lab=CMA_B}
+C {devices/lab_pin.sym} 980 1630 0 1 {name=l174 lab=cn}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l175 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1600 0 0 {name=MCN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1570 0 1 {name=l176 lab=cn}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l177 lab=CMB_B}
+C {devices/lab_pin.sym} 1460 1630 0 1 {name=l178 lab=VSSA}
+C {devices/lab_pin.sym} 1460 1600 0 1 {name=l179 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1600 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1570 0 1 {name=l180 lab=idle}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l181 lab=copying}
+C {devices/lab_pin.sym} 1940 1630 0 1 {name=l182 lab=VSSA}
+C {devices/lab_pin.sym} 1940 1600 0 1 {name=l183 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1600 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1630 0 1 {name=l184 lab=idle}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l185 lab=copying}
+C {devices/lab_pin.sym} 2420 1570 0 1 {name=l186 lab=VDDA}
+C {devices/lab_pin.sym} 2420 1600 0 1 {name=l187 lab=VDDA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1800 0 0 {name=RDLY L=194.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l188 lab=delay}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l189 lab=idle}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l190 lab=VSSA}
+T {203 kOhm, 28 ns to mid-supply on 4 units} -60 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1800 0 0 {name=CDLY model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1770 0 0 {name=l191 lab=delay}
+C {devices/lab_pin.sym} 480 1830 0 0 {name=l192 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=MCLR L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1770 0 1 {name=l193 lab=delay}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l194 lab=copying}
+C {devices/lab_pin.sym} 980 1830 0 1 {name=l195 lab=VSSA}
+C {devices/lab_pin.sym} 980 1800 0 1 {name=l196 lab=VSSA}
+T {clears the ramp while copying} 900 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1800 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1770 0 1 {name=l197 lab=late_b}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l198 lab=delay}
+C {devices/lab_pin.sym} 1460 1830 0 1 {name=l199 lab=VSSA}
+C {devices/lab_pin.sym} 1460 1800 0 1 {name=l200 lab=VSSA}
+T {long channel, low crowbar on the ramp} 1380 1845 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=MDP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1830 0 1 {name=l201 lab=late_b}
+C {devices/lab_pin.sym} 1900 1800 0 0 {name=l202 lab=delay}
+C {devices/lab_pin.sym} 1940 1770 0 1 {name=l203 lab=VDDA}
+C {devices/lab_pin.sym} 1940 1800 0 1 {name=l204 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MLN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l205 lab=late}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l206 lab=late_b}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l207 lab=VSSA}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l208 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MLP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l209 lab=late}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l210 lab=late_b}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l211 lab=VDDA}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l212 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2000 0 0 {name=MQP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 2030 0 1 {name=l213 lab=eq}
+C {devices/lab_pin.sym} 460 2000 0 0 {name=l214 lab=idle}
+C {devices/lab_pin.sym} 500 1970 0 1 {name=l215 lab=VDDA}
+C {devices/lab_pin.sym} 500 2000 0 1 {name=l216 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2000 0 0 {name=MQP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 2030 0 1 {name=l217 lab=eq}
+C {devices/lab_pin.sym} 940 2000 0 0 {name=l218 lab=late}
+C {devices/lab_pin.sym} 980 1970 0 1 {name=l219 lab=VDDA}
+C {devices/lab_pin.sym} 980 2000 0 1 {name=l220 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2000 0 0 {name=MQN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1970 0 1 {name=l221 lab=eq}
+C {devices/lab_pin.sym} 1420 2000 0 0 {name=l222 lab=idle}
+C {devices/lab_pin.sym} 1460 2030 0 1 {name=l223 lab=qn}
+C {devices/lab_pin.sym} 1460 2000 0 1 {name=l224 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2000 0 0 {name=MQN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1970 0 1 {name=l225 lab=qn}
+C {devices/lab_pin.sym} 1900 2000 0 0 {name=l226 lab=late}
+C {devices/lab_pin.sym} 1940 2030 0 1 {name=l227 lab=VSSA}
+C {devices/lab_pin.sym} 1940 2000 0 1 {name=l228 lab=VSSA}

@@ -9,13 +9,13 @@ module tb_reset;
     logic [7:0] CODE, BF, ATB;
     logic [6:0] ATA;
     logic DONE, READY, SMP, LOAD, AZ, OS, FINV, FINA, FINB, COPYA, COPYB;
-    logic RSTA, RSTB, RSTFH, RSTFL, LEN;
+    logic RSTA, RSTB, LEN;
 
     krelog_seq dut (.*);
 
-    logic [46:0] outputs;
+    logic [44:0] outputs;
     assign outputs = {CODE, DONE, READY, SMP, LOAD, AZ, OS, FINV, FINA, FINB, COPYA, COPYB,
-                      RSTA, RSTB, RSTFH, RSTFL, BF, ATA, ATB, LEN};
+                      RSTA, RSTB, BF, ATA, ATB, LEN};
 
     always #50 CLK = ~CLK;
 
