@@ -65,8 +65,16 @@ Cfhigh f_high 0 200f
 
 .control
 set num_threads=1
-save clk pd vddd vneg vneg_avg f f_low f_high vdda_pump i(vpump) i(vload) xneg.vdeep xneg.x1 xneg.d1 xneg.vg
+save clk pd vddd vneg vneg_avg f f_low f_high vdda_pump i(vpump) i(vload)
+* every net of the rail, for the devices' terminal voltages
+save pump_p pump_n pda xneg.u1a xneg.u1m xneg.u1g xneg.u1b xneg.d1 xneg.u2a xneg.u2m xneg.u2g xneg.u2b xneg.d2
++ xneg.x1 xneg.x2 xneg.vdeep xneg.z xneg.zc xneg.zr xneg.pdb
 tran 0.1n 4.2u
+rusage traniter trantime tranpoints
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt pump_p pump_n pda vneg vdda_pump xneg.u1a xneg.u1m xneg.u1g xneg.u1b xneg.d1 xneg.u2a xneg.u2m
++ xneg.u2g xneg.u2b xneg.d2 xneg.x1 xneg.x2 xneg.vdeep xneg.z xneg.zc xneg.zr xneg.pdb
 
 * release, the first edges after it, and the edges of a settled cycle
 meas tran vdig_v avg v(vddd) from=0 to=200n
