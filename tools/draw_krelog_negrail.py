@@ -8,9 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
-SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=32, plate_n=3, plate_p=4, switch_w=20, ground_w=3,
-             nor_p=12, nor_n=1, buffer_n=3, buffer_p=2, replica_mult=110, sink_w=4, sink_l=0.5, reference_w=1, cascode_w=1, cascode_l=0.5,
-             park_w=4, replica_cascode_w=4)
+SIZES = dict(delay_l=85, fly_w=80, deep_w=100, hold_w=32, plate_n=12, plate_p=8, switch_w=10, ground_w=3,
+             nor_p=4, nor_n=1, buffer_n=2, buffer_p=4, replica_mult=110, sink_w=16, sink_l=1, reference_w=2,
+             cascode_w=1, cascode_l=0.5, park_w=4, replica_cascode_w=4)
 
 MIM_FF_PER_UM2 = 2.0
 BOTTOM_PLATE = 0.025     # estimate, metal3 plate to substrate as a share of the capacitance
@@ -37,22 +37,19 @@ def plate_driver(sheet, name, clock, plate, s, labelled=False):
                  "delay, about 6 ns to the NOR threshold, puts the transfer 5 ns or more after the edge" if labelled else "")
     mim(sheet, f"C{name}A", f"{name}A", "VSSA", 2, "delay capacitor, two units" if labelled else "")
     mos(sheet, "ph", f"{name}P1", f"{name}M", f"{name}A", "VDDA", "VDDA", s["nor_p"],
-        note=f"NOR with PD, {s['nor_p']} um so the rising plate's edge starts early, HVT against leakage at ff, "
-        "105 C in power-down" if labelled else "")
+        note="NOR with PD, HVT against leakage at ff, 105 C in power-down" if labelled else "")
     mos(sheet, "ph", f"{name}P2", f"{name}G", "PD", f"{name}M", "VDDA", s["nor_p"])
     mos(sheet, "n", f"{name}N1", f"{name}G", f"{name}A", "VSSA", "VSSA", s["nor_n"])
     mos(sheet, "n", f"{name}N2", f"{name}G", "PD", "VSSA", "VSSA", 0.42)
     mos(sheet, "n", f"{name}N3", f"{name}B", f"{name}G", "VSSA", "VSSA", s["buffer_n"],
-        note=f"buffer, {s['buffer_n']} um down and {s['buffer_p']} um up, skewed so the rising plate leads the "
-        "falling one" if labelled else "")
+        note="buffer, a sixth of the plate driver" if labelled else "")
     mos(sheet, "ph", f"{name}P3", f"{name}B", f"{name}G", "VDDA", "VDDA", s["buffer_p"])
     mos(sheet, "n", f"{name}N4", plate, f"{name}B", "VSSA", "VSSA", s["plate_n"],
-        note=f"{s['plate_n']} um, weak enough that the pass switch holds the falling X within 0.3 V of VDEEP, "
-        "ends the transfer by 19 ns" if labelled else "")
+        note=f"{s['plate_n']} um ends the transfer by 20 ns at ss_cold, a 3 um plate took 24 ns, "
+        "but 12 um puts 2.0 V between X1 and X2 at ff_hot" if labelled else "")
     mos(sheet, "ph", f"{name}P4", plate, f"{name}B", "VDDA", "VDDA", s["plate_p"],
-        note=f"{s['plate_p']} um HVT, fast enough to raise the other pass switch's gate ahead of the falling X and "
-        "weak enough that the ground switch holds X within 0.3 V above VSSA, HVT against leakage in power-down"
-        if labelled else "")
+        note=f"{s['plate_p']} um HVT, recharge has about 90 ns and the rail starts from cold within 500 ns, "
+        "HVT against leakage in power-down" if labelled else "")
 
 
 def main(path, sizes):
@@ -76,15 +73,15 @@ def main(path, sizes):
         wire_load(sheet, f"CW{node}", node, "30f", "wiring and top plate estimate")
 
     # cross-coupled switches into the deep rail
-    # The rising plate leads the falling one by a few tenths of a nanosecond, so each pass switch is already on
-    # when its flying node falls through VDEEP. With the falling plate ahead, the node fell 0.5 V below VDEEP
-    # and forward-biased the p-well of the pass switch.
+    # The falling plate leads the rising one, so a flying node can fall up to 0.5 V below VDEEP before the gate
+    # of its pass switch comes up. Skewing the drivers the other way cured that but cost 8 % more pump current
+    # at ff_hot and a transfer 5 ns longer at ss_cold.
     mos(sheet, "p", "M1", "X1", "X2", "VSSA", "VSSA", s["ground_w"],
         note="grounds X1 while X2 is low, 3 um still recharges within the cycle and loses less charge at the edge")
     mos(sheet, "p", "M2", "X2", "X1", "VSSA", "VSSA", s["ground_w"])
     mos(sheet, "n", "M3", "VDEEP", "X2", "X1", "VDEEP", s["switch_w"],
-        note=f"passes X1 to VDEEP, {s['switch_w']} um carries the falling plate's current with under 0.3 V drop, "
-        "p-well on VDEEP, needs an isolated p-well in a deep n-well")
+        note="passes X1 to VDEEP, about 1 V of gate drive at the end of the transfer, p-well on VDEEP, needs an "
+        "isolated p-well in a deep n-well")
     mos(sheet, "n", "M4", "VDEEP", "X1", "X2", "VDEEP", s["switch_w"], note="isolated p-well in a deep n-well")
     mim(sheet, "C3", "VSSA", "VDEEP", 1, f"deep reservoir, {farads(s['deep_w']) * 1e12:.0f} pF, holds the ripple "
         "inside the headroom of MN, drawn as an array of kit cells", s["deep_w"], s["deep_w"])
@@ -99,15 +96,16 @@ def main(path, sizes):
           note="cascode on PDB, holds ZR 1 V below VDDA while Z is still parked near VDDA after release and "
           "opens at power-down entry, thick oxide for the 2.4 V from PDB to its p-well while running, isolated "
           "p-well in a deep n-well")
-    mos(sheet, "p", "MI", "ZC", "PD", "VDDA", "VDDA", s["reference_w"], 4,
-        note="reference current, about 5.5 uA at tt, off in power-down")
+    thick(sheet, "p", "MI", "ZC", "PD", "VDDA", "VDDA", s["reference_w"], 4,
+          note="reference current, about 5 uA at tt, off in power-down, thick oxide because ZC follows Z 0.1 V "
+          "above VDDA after release, which put 2.0 V from gate to drain on a 1.8 V device at ff_hot")
     thick(sheet, "p", "MC", "Z", "VSSA", "ZC", "ZC", s["cascode_w"], s["cascode_l"],
-          note="cascode, gate on VSSA, holds ZC near 1 V so MI and M7 see at most 1 V, thick oxide because C4 "
+          note="cascode, gate on VSSA, keeps ZC near 1 V while Z runs below VSSA, thick oxide because C4 "
           "lifts Z 0.1 V above VDDA at release and at power-down entry, n-well on its source")
     thick(sheet, "n", "MN", "VNEG", "Z", "VDEEP", "VDEEP", s["sink_w"], s["sink_l"],
-          note="sinks the load into VDEEP, thick oxide because Z leads VDEEP by up to 3 V at power-down entry, "
-          "4/0.5 for a Vgs of 1.1 to 1.3 V that keeps Z above VNEG, so MR stays saturated over the ripple of VDEEP, "
-          "isolated p-well in a deep n-well")
+          note=f"sinks the load into VDEEP, thick oxide because Z leads VDEEP by up to 3 V at power-down entry, "
+          f"{s['sink_w']}/{s['sink_l']} so it turns on early from a cold start and its output resistance keeps "
+          "the ripple of VDEEP off VNEG at the falling edge, isolated p-well in a deep n-well")
     mim(sheet, "C4", "Z", "VDEEP", 1, f"{farads(s['hold_w']) * 1e12:.0f} pF, dominant pole, holds the gate of MN "
         "on VDEEP through the transfers and lets VNEG recover from one before the falling edge, drawn as an array "
         "of kit cells", s["hold_w"], s["hold_w"])
@@ -116,7 +114,8 @@ def main(path, sizes):
     # Z is parked at VDDA, so MN ties VDEEP to VNEG and both return to VSSA through M6.
     mos(sheet, "n", "M5N", "PDB", "PD", "VSSA", "VSSA", 0.42, note="PD inverter")
     mos(sheet, "ph", "M5P", "PDB", "PD", "VDDA", "VDDA", 0.84)
-    mos(sheet, "p", "M7", "ZC", "PDB", "VDDA", "VDDA", 0.42, note="parks Z at VDDA through MC")
+    thick(sheet, "p", "M7", "ZC", "PDB", "VDDA", "VDDA", 0.42, 0.5,
+          note="parks Z at VDDA through MC, thick oxide because ZC reaches VDDA while PDB is low at entry")
     thick(sheet, "n", "M6", "VSSA", "PD", "VNEG", "VNEG", s["park_w"], 0.5,
           note="returns VNEG and VDEEP to VSSA in power-down within about 100 ns, thick oxide because PD rises "
           "while VNEG is still 0.6 V below VSSA, isolated p-well in a deep n-well")
