@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 980 170 0 1 {name=l30 lab=D1}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l31 lab=U1B}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l32 lab=VSSA}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l33 lab=VSSA}
-T {12 um pulls the plate down for the transfer in a few ns} 900 245 0 0 0.18 0.18 {}
+T {12 um ends the transfer by 20 ns at ss_cold, a 3 um plate took 24 ns, but 12 um puts 2.0 V between X1 and X2 at ff_hot} 900 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 200 0 0 {name=U1P4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 230 0 1 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l35 lab=U1B}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l36 lab=VDDA}
 C {devices/lab_pin.sym} 1460 200 0 1 {name=l37 lab=VDDA}
-T {recharge has about 90 ns, HVT against leakage in power-down} 1380 245 0 0 0.18 0.18 {}
+T {8 um HVT, recharge has about 90 ns and the rail starts from cold within 500 ns, HVT against leakage in power-down} 1380 245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1920 200 0 0 {name=RU2 L=85 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l38 lab=U2A}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l39 lab=CLK_N}
@@ -114,11 +114,11 @@ C {devices/lab_pin.sym} 500 600 0 1 {name=l74 lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 570 0 0 {name=l75 lab=X1}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l76 lab=D1}
-T {flying cap, 12.8 pF, sets the pump conductance} 900 645 0 0 0.18 0.18 {}
+T {flying cap, 12.8 pF, sets the pump conductance, drawn as an array of 30 um kit cells} 900 645 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C2 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 570 0 0 {name=l77 lab=X2}
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l78 lab=D2}
-T {flying cap} 1380 645 0 0 0.18 0.18 {}
+T {flying cap, an array of kit cells} 1380 645 0 0 0.18 0.18 {}
 C {devices/capa.sym} 1920 600 0 0 {name=CPD1 value=320f m=1}
 C {devices/lab_pin.sym} 1920 570 0 0 {name=l79 lab=D1}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l80 lab=VSSA}
@@ -151,58 +151,71 @@ C {devices/lab_pin.sym} 1940 770 0 1 {name=l95 lab=VDEEP}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l96 lab=X2}
 C {devices/lab_pin.sym} 1940 830 0 1 {name=l97 lab=X1}
 C {devices/lab_pin.sym} 1940 800 0 1 {name=l98 lab=VDEEP}
-T {passes X1 to VDEEP, p-well on VDEEP, about 1 V of gate drive at the end of the transfer} 1860 845 0 0 0.18 0.18 {}
+T {passes X1 to VDEEP, about 1 V of gate drive at the end of the transfer, p-well on VDEEP, needs an isolated p-well in a deep n-well} 1860 845 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M4 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 770 0 1 {name=l99 lab=VDEEP}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l100 lab=X1}
 C {devices/lab_pin.sym} 2420 830 0 1 {name=l101 lab=X2}
 C {devices/lab_pin.sym} 2420 800 0 1 {name=l102 lab=VDEEP}
+T {isolated p-well in a deep n-well} 2340 845 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C3 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l103 lab=VSSA}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l104 lab=VDEEP}
-T {deep reservoir, 20 pF, holds the ripple inside the headroom of MN} -60 1045 0 0 0.18 0.18 {}
+T {deep reservoir, 20 pF, holds the ripple inside the headroom of MN, drawn as an array of kit cells} -60 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1000 0 0 {name=MR L=0.5 W=0.42 nf=1 mult=110 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 970 0 1 {name=l105 lab=Z}
+C {devices/lab_pin.sym} 500 970 0 1 {name=l105 lab=ZR}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l106 lab=VSSA}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l107 lab=VNEG}
 C {devices/lab_pin.sym} 500 1000 0 1 {name=l108 lab=VNEG}
-T {minimum width, L=0.5 against drain-induced barrier lowering, p-well on VNEG} 420 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=MI L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1030 0 1 {name=l109 lab=Z}
-C {devices/lab_pin.sym} 940 1000 0 0 {name=l110 lab=PD}
-C {devices/lab_pin.sym} 980 970 0 1 {name=l111 lab=VDDA}
-C {devices/lab_pin.sym} 980 1000 0 1 {name=l112 lab=VDDA}
-T {reference current, about 5.5 uA at tt, off in power-down} 900 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1000 0 0 {name=MN L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1460 970 0 1 {name=l113 lab=VNEG}
-C {devices/lab_pin.sym} 1420 1000 0 0 {name=l114 lab=Z}
-C {devices/lab_pin.sym} 1460 1030 0 1 {name=l115 lab=VDEEP}
-C {devices/lab_pin.sym} 1460 1000 0 1 {name=l116 lab=VDEEP}
-T {sinks the load into VDEEP, 4/1 for a Vgs of 0.9 to 1 V that keeps Z above VNEG, so MR stays saturated over the ripple of VDEEP, p-well on VDEEP} 1380 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1000 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 970 0 0 {name=l117 lab=Z}
-C {devices/lab_pin.sym} 1920 1030 0 0 {name=l118 lab=VDEEP}
-T {2 pF, dominant pole, holds the gate of MN on VDEEP through the transfers and lets VNEG recover from one before the falling edge} 1860 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=M5N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l119 lab=PDB}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l120 lab=PD}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l121 lab=VSSA}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l122 lab=VSSA}
-T {PD inverter} 2340 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M5P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l123 lab=PDB}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l124 lab=PD}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l125 lab=VDDA}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l126 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 1230 0 1 {name=l127 lab=Z}
-C {devices/lab_pin.sym} 460 1200 0 0 {name=l128 lab=PDB}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l129 lab=VDDA}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l130 lab=VDDA}
-T {parks Z at VDDA} 420 1245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 1170 0 1 {name=l131 lab=VSSA}
+T {minimum width, L=0.5 against drain-induced barrier lowering, p-well on VNEG, needs an isolated p-well in a deep n-well} 420 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 1000 0 0 {name=MRC L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 970 0 1 {name=l109 lab=Z}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l110 lab=PDB}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=l111 lab=ZR}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=l112 lab=VNEG}
+T {cascode on PDB, holds ZR 1 V below VDDA while Z is still parked near VDDA after release and opens at power-down entry, thick oxide for the 2.4 V from PDB to its p-well while running, isolated p-well in a deep n-well} 900 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 1000 0 0 {name=MI L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1030 0 1 {name=l113 lab=ZC}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l114 lab=PD}
+C {devices/lab_pin.sym} 1460 970 0 1 {name=l115 lab=VDDA}
+C {devices/lab_pin.sym} 1460 1000 0 1 {name=l116 lab=VDDA}
+T {reference current, about 5 uA at tt, off in power-down, thick oxide because ZC follows Z 0.1 V above VDDA after release, which put 2.0 V from gate to drain on a 1.8 V device at ff_hot} 1380 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 1000 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1030 0 1 {name=l117 lab=Z}
+C {devices/lab_pin.sym} 1900 1000 0 0 {name=l118 lab=VSSA}
+C {devices/lab_pin.sym} 1940 970 0 1 {name=l119 lab=ZC}
+C {devices/lab_pin.sym} 1940 1000 0 1 {name=l120 lab=ZC}
+T {cascode, gate on VSSA, keeps ZC near 1 V while Z runs below VSSA, thick oxide because C4 lifts Z 0.1 V above VDDA at release and at power-down entry, n-well on its source} 1860 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1000 0 0 {name=MN L=1 W=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l121 lab=VNEG}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l122 lab=Z}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l123 lab=VDEEP}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l124 lab=VDEEP}
+T {sinks the load into VDEEP, thick oxide because Z leads VDEEP by up to 3 V at power-down entry, 16/1 so it turns on early from a cold start and its output resistance keeps the ripple of VDEEP off VNEG at the falling edge, isolated p-well in a deep n-well} 2340 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l125 lab=Z}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l126 lab=VDEEP}
+T {2 pF, dominant pole, holds the gate of MN on VDEEP through the transfers and lets VNEG recover from one before the falling edge, drawn as an array of kit cells} -60 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=M5N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 1170 0 1 {name=l127 lab=PDB}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l128 lab=PD}
+C {devices/lab_pin.sym} 500 1230 0 1 {name=l129 lab=VSSA}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l130 lab=VSSA}
+T {PD inverter} 420 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 1200 0 0 {name=M5P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1230 0 1 {name=l131 lab=PDB}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l132 lab=PD}
-C {devices/lab_pin.sym} 980 1230 0 1 {name=l133 lab=VNEG}
-C {devices/lab_pin.sym} 980 1200 0 1 {name=l134 lab=VNEG}
-T {returns VNEG and VDEEP to VSSA in power-down within about 100 ns} 900 1245 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 980 1170 0 1 {name=l133 lab=VDDA}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l134 lab=VDDA}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 1200 0 0 {name=M7 L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1460 1230 0 1 {name=l135 lab=ZC}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l136 lab=PDB}
+C {devices/lab_pin.sym} 1460 1170 0 1 {name=l137 lab=VDDA}
+C {devices/lab_pin.sym} 1460 1200 0 1 {name=l138 lab=VDDA}
+T {parks Z at VDDA through MC, thick oxide because ZC reaches VDDA while PDB is low at entry} 1380 1245 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 1200 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1940 1170 0 1 {name=l139 lab=VSSA}
+C {devices/lab_pin.sym} 1900 1200 0 0 {name=l140 lab=PD}
+C {devices/lab_pin.sym} 1940 1230 0 1 {name=l141 lab=VNEG}
+C {devices/lab_pin.sym} 1940 1200 0 1 {name=l142 lab=VNEG}
+T {returns VNEG and VDEEP to VSSA in power-down within about 100 ns, thick oxide because PD rises while VNEG is still 0.6 V below VSSA, isolated p-well in a deep n-well} 1860 1245 0 0 0.18 0.18 {}
