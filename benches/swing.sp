@@ -2,7 +2,7 @@ krelog swing: decisions after F comes down from the holder, through the follower
 
 * levels and the candidate's distance from VS, 0.25 LSB
 .param pvd=vdig vlevel=80m step=0.0045 tedge=0.2n
-.param h1='min(10*vlevel, 0.8)' h2='min(3*vlevel, 0.8)' h3='min(1.8*vlevel, 0.8)'
+.param h1='min(10*vlevel, 0.8)' h2='min(3*vlevel, 0.8)' h3='min(1.8*vlevel, 0.8)' h4='min(1.0182*vlevel, 0.8)'
 .param cup='vlevel*(1+step)' cdown='vlevel*(1-step)'
 .csparam halfana='vdd/2'
 
@@ -32,7 +32,8 @@ rbot bot_d bot 100
 rbotb botb_d botb 100
 xsmp vin vs samp sampb bot botb vdda 0 krelog_sampler
 
-* follower input as the target gives it, one trial a cycle from 700 ns
+* follower input as the target gives it, one trial a cycle from 700 ns, holders 10, 3, 1.8 and
+* alpha times VS
 * The input moves to the holder 4 ns after the edge and falls to the candidate with the
 * share from 57 ns, as read from the whole converter's target at tt.
 vfin fin_src 0 pwl(0 {vlevel}
@@ -41,15 +42,17 @@ vfin fin_src 0 pwl(0 {vlevel}
 + 904n {cdown} 907n {h2} 957n {h2} 959n {cup+0.75*(h2-cup)} 962n {cup+0.18*(h2-cup)} 964n {cup+0.04*(h2-cup)} 966n {cup+0.01*(h2-cup)} 972n {cup}
 + 1004n {cup} 1007n {h2} 1057n {h2} 1059n {cdown+0.75*(h2-cdown)} 1062n {cdown+0.18*(h2-cdown)} 1064n {cdown+0.04*(h2-cdown)} 1066n {cdown+0.01*(h2-cdown)} 1072n {cdown}
 + 1104n {cdown} 1107n {h3} 1157n {h3} 1159n {cup+0.75*(h3-cup)} 1162n {cup+0.18*(h3-cup)} 1164n {cup+0.04*(h3-cup)} 1166n {cup+0.01*(h3-cup)} 1172n {cup}
-+ 1204n {cup} 1207n {h3} 1257n {h3} 1259n {cdown+0.75*(h3-cdown)} 1262n {cdown+0.18*(h3-cdown)} 1264n {cdown+0.04*(h3-cdown)} 1266n {cdown+0.01*(h3-cdown)} 1272n {cdown})
++ 1204n {cup} 1207n {h3} 1257n {h3} 1259n {cdown+0.75*(h3-cdown)} 1262n {cdown+0.18*(h3-cdown)} 1264n {cdown+0.04*(h3-cdown)} 1266n {cdown+0.01*(h3-cdown)} 1272n {cdown}
++ 1304n {cdown} 1307n {h4} 1357n {h4} 1359n {cup+0.75*(h4-cup)} 1362n {cup+0.18*(h4-cup)} 1364n {cup+0.04*(h4-cup)} 1366n {cup+0.01*(h4-cup)} 1372n {cup}
++ 1404n {cup} 1407n {h4} 1457n {h4} 1459n {cdown+0.75*(h4-cdown)} 1462n {cdown+0.18*(h4-cdown)} 1464n {cdown+0.04*(h4-cdown)} 1466n {cdown+0.01*(h4-cdown)} 1472n {cdown})
 rfin fin_src fin 1k
 
-* follower auto-zero until 500 ns, then the copy gates of six trials
+* follower auto-zero until 500 ns, then the copy gates of eight trials
 vaz az_d 0 pwl(0 0 300n 0 {300n+tedge} {pvd} 500n {pvd} {500n+tedge} 0)
 vazb azb_d 0 pwl(0 {pvd} 300n {pvd} {300n+tedge} 0 500n 0 {500n+tedge} {pvd})
 raz az_d az 200
 razb azb_d azb 200
-vcm cm_d 0 pulse({pvd} 0 708n {tedge} {tedge} 48n 100n 6)
+vcm cm_d 0 pulse({pvd} 0 708n {tedge} {tedge} 48n 100n 8)
 rcm cm_d cm_b 100
 xfol fin f az azb cm_b vdig pd vbp vbn vneg vdda 0 krelog_follower
 
@@ -131,7 +134,7 @@ vos os_d 0 pwl(0 {pvd} 650n {pvd} {650n+tedge} 0)
 vosb osb_d 0 pwl(0 0 650n 0 {650n+tedge} {pvd})
 ros os_d os 100
 rosb osb_d osb 100
-vlat lat_d 0 pulse(0 {pvd} 800n 0.3n 0.3n 49.7n 100n 6)
+vlat lat_d 0 pulse(0 {pvd} 800n 0.3n 0.3n 49.7n 100n 8)
 rlat lat_d latch 100
 
 * comparator as the top wires it
@@ -145,11 +148,11 @@ set num_threads=1
 save vs f fin outp outn dp dn latch xpre.eq
 set errors = 0
 set trials = 0
-set signs = ( 1 -1 1 -1 1 -1 )
+set signs = ( 1 -1 1 -1 1 -1 1 -1 )
 foreach level 8m 80m 0.8
   alterparam vlevel=$level
   reset
-  tran 0.1n 1310n
+  tran 0.1n 1510n
 
   * F - VS that the preamp stored as its zero
   let fos = -1

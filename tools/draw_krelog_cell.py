@@ -10,7 +10,7 @@ from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 # ratio array in 53 fF units, Cr_128 first
 RATIO_UNITS = [494, 117, 42, 18, 8, 4, 2, 1]
 THIRD_INDEX = 3          # Cr_8 is 8 units plus three in series
-STORAGE_UNITS = 49       # Cs total is 53.75 units with the trim, the half-step element and parasitics
+STORAGE_UNITS = 49       # Cs total is 54.0 units with the trim, the half-step element and parasitics
 BOTTOM_PLATE_FF = 2.0    # estimate per unit, metal3 plate to substrate
 TOP_PLATE_FF = 0.05      # estimate per unit, capm plate and its via stack
 
@@ -36,10 +36,10 @@ def main(path):
 
     # storage capacitors
     for node in "AB":
-        mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 53.75 units")
-        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 1.2 units, set by the trial ratios, the load dummies and "
-            "the 20 um copy switch's junctions, centred between tt and ss_cold (conv16, one run a corner)",
-            length=6.0)
+        mim(sheet, f"CS{node}", node, "VSSA", STORAGE_UNITS, "Cs with half step and parasitics is 54.0 units")
+        mim(sheet, f"CT{node}R", node, "VSSA", 1, "trim: 1.45 units, set by the trial ratios, the load dummies, "
+            "the 20 um copy switch's junctions and the equalized comparator, centred between tt and ss_cold "
+            "(conv16, one run a corner)", length=7.25)
         wire_load(sheet, f"CWIRE{node}", node, "30f", "wire-load estimate: node runs to 20 switches")
         wire_load(sheet, f"CT{node}", node, f"{STORAGE_UNITS * TOP_PLATE_FF:.2f}f", "top plate estimate")
 

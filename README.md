@@ -21,7 +21,7 @@ code is floor(N + 1/2).
                         |                        | krelog_seq (RTL)         |--> CODE[7:0] DONE READY
         +---------------+-----------+            | krelog_phases (RTL)      |
         |  krelog_cell              |            +--------------------------+
-        |  A, B: Cs = 53.75 units   |               ^ DP DN Q     | GO, enables  ^ D3 ... D9
+        |  A, B: Cs = 54.0 units    |               ^ DP DN Q     | GO, enables  ^ D3 ... D9
         |  Cr: 494 117 42 18 8 1/3  |<--gates-- [krelog_drivers: delay line and gate buffers]
         |      4 2 1 units, 53 fF   |
         +----FIN--------F-----------+
