@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 
 SIZES = dict(pair_w=10, pair_l=0.5, degen_l=2, tail_units=3, fold_units=4, fold_w=8, mirror_w=8, cascode_bias_w=1,
-             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=5, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=18, hold_w=15,
+             cascode_bias_l=4, out_w=80, out_l=0.3, sink_units=20, clamp_w=1, replica_w=0.67, clamp=1, comp_w=16, null_l=18, hold_w=15,
              az_switch_w=1, bypass_w=4)
 
 
@@ -78,11 +78,15 @@ def main(path, sizes):
 
     # output stage
     mos(sheet, "p", "M15", "F", "A", "VDDA", "VDDA", s["out_w"], s["out_l"], note="output source")
-    mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 2, 1, s["sink_units"],
-        note="output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V")
-    mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 4, 1, note="sink bias, 10 uA, parked by VBPL")
-    mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 2, 1,
-        note="p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail")
+    # Every current into VNEG is paid again, 1.46 times, by the pump, so the sink's reference is 2.5 uA
+    # and the sink is 20 units of the diode's own size. One size for both keeps the ratio at every corner.
+    mos(sheet, "n", "M16", "F", "NG", "VNEG", "VNEG", 0.5, 1, s["sink_units"],
+        note="output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V; "
+             "body on VNEG, so an isolated p-well in a deep n-well")
+    mos(sheet, "p", "M17", "NG", "VBPL", "VDDA", "VDDA", 1, 1.35, note="sink reference, 2.5 uA at tt, parked by VBPL")
+    mos(sheet, "n", "M18", "NG", "NG", "VNEG", "VNEG", 0.5, 1,
+        note="one sink unit; p-well on VNEG, an isolated p-well in a deep n-well, with no park switch, "
+             "because a gate at VSSA leaks onto the rail")
     if s["clamp"]:
         # clamp on the output gate
         mos(sheet, "p", "M19", "VCL", "VBPL", "VDDA", "VDDA", 2, 1, note="5 uA for the clamp level")
@@ -102,8 +106,10 @@ def main(path, sizes):
     # bypass off before a last copy switch conducts, and on some ns after it has stopped, so the kick
     # of the bypass on A cannot reach the target through a closing copy switch (at 8 mV the NMOS of the
     # copy switch conducts until late in its edge).
-    mos(sheet, "p", "MZP1", "ZN", "CMA_B", "VDDA", "VDDA", 0.42, note="NAND of the copy gates")
-    mos(sheet, "p", "MZP2", "ZN", "CMB_B", "VDDA", "VDDA", 0.42)
+    mos(sheet, "ph", "MZP1", "ZN", "CMA_B", "VDDA", "VDDA", 0.84,
+        note="NAND of the copy gates; high-Vt because the drivers hold its gates at VDD, which can lie 0.2 V below "
+             "VDDA, and 0.84 um so that the bypass still opens within 0.3 ns at ss_cold")
+    mos(sheet, "ph", "MZP2", "ZN", "CMB_B", "VDDA", "VDDA", 0.84)
     mos(sheet, "n", "MZN1", "ZN", "CMA_B", "ZM", "VSSA", 0.42)
     mos(sheet, "n", "MZN2", "ZM", "CMB_B", "VSSA", "VSSA", 0.42)
     mos(sheet, "p", "MZP3", "ZG", "ZN", "VDDA", "VDDA", 0.42, 2, note="weak pull-up: the bypass closes about 2 ns late (estimate)")

@@ -202,24 +202,24 @@ C {devices/lab_pin.sym} 1420 1000 0 0 {name=l128 lab=A}
 C {devices/lab_pin.sym} 1460 970 0 1 {name=l129 lab=VDDA}
 C {devices/lab_pin.sym} 1460 1000 0 1 {name=l130 lab=VDDA}
 T {output source} 1380 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=M16 L=1 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1000 0 0 {name=M16 L=1 W=0.5 nf=1 mult=20 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l131 lab=F}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l132 lab=NG}
 C {devices/lab_pin.sym} 1940 1030 0 1 {name=l133 lab=VNEG}
 C {devices/lab_pin.sym} 1940 1000 0 1 {name=l134 lab=VNEG}
-T {output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V} 1860 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M17 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {output sink, 50 uA at tt, the pump's load and so the active current; its Vdsat needs VNEG below -0.2 V; body on VNEG, so an isolated p-well in a deep n-well} 1860 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M17 L=1.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l135 lab=NG}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l136 lab=VBPL}
 C {devices/lab_pin.sym} 2420 970 0 1 {name=l137 lab=VDDA}
 C {devices/lab_pin.sym} 2420 1000 0 1 {name=l138 lab=VDDA}
-T {sink bias, 10 uA, parked by VBPL} 2340 1045 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M18 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {sink reference, 2.5 uA at tt, parked by VBPL} 2340 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M18 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l139 lab=NG}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l140 lab=NG}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l141 lab=VNEG}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l142 lab=VNEG}
-T {p-well on VNEG, with no park switch, because a gate at VSSA leaks onto the rail} -60 1245 0 0 0.18 0.18 {}
+T {one sink unit; p-well on VNEG, an isolated p-well in a deep n-well, with no park switch, because a gate at VSSA leaks onto the rail} -60 1245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=M19 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l143 lab=VCL}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l144 lab=VBPL}
@@ -258,13 +258,13 @@ C {devices/lab_pin.sym} 480 1430 0 0 {name=l165 lab=CZ}
 C {devices/lab_pin.sym} 480 1370 0 0 {name=l166 lab=A}
 C {devices/lab_pin.sym} 460 1400 0 0 {name=l167 lab=VDDA}
 T {nulling resistor, 8.4 kohm: with the 20 um copy switch the copy loop had 58 degrees at ss_cold at 6.5 kohm, 63 at 8.4 kohm (follower_loop, one run)} 420 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1400 0 0 {name=MZP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 1400 0 0 {name=MZP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 1430 0 1 {name=l168 lab=ZN}
 C {devices/lab_pin.sym} 940 1400 0 0 {name=l169 lab=CMA_B}
 C {devices/lab_pin.sym} 980 1370 0 1 {name=l170 lab=VDDA}
 C {devices/lab_pin.sym} 980 1400 0 1 {name=l171 lab=VDDA}
-T {NAND of the copy gates} 900 1445 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1400 0 0 {name=MZP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NAND of the copy gates; high-Vt because the drivers hold its gates at VDD, which can lie 0.2 V below VDDA, and 0.84 um so that the bypass still opens within 0.3 ns at ss_cold} 900 1445 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 1400 0 0 {name=MZP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1460 1430 0 1 {name=l172 lab=ZN}
 C {devices/lab_pin.sym} 1420 1400 0 0 {name=l173 lab=CMB_B}
 C {devices/lab_pin.sym} 1460 1370 0 1 {name=l174 lab=VDDA}
