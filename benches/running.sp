@@ -1,4 +1,4 @@
-krelog running: supply current over one conversion of a back-to-back run, logic on the kit's cells
+krelog running: supply current over one conversion of a back-to-back run at two input levels, logic on the kit's cells
 
 .include spice/krelog_analog.spice
 .include build/bench/krelog_logic_gl.spice
@@ -12,7 +12,7 @@ Vsupl vddl 0 {vdig}
 Vsupc vddc 0 {vdig}
 
 * reference and input through their source impedances
-* 0.17 V converts to about 170, a code with a mix of kept and discarded trials.
+* The control block sets the input level of each run.
 Vref vref_src 0 0.8
 Rref vref_src vref 50
 Vin vin_src 0 0.17
@@ -42,62 +42,94 @@ Xadc vin vref go pd e_load e_hv e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7 e_t
 
 .control
 set num_threads=1
-
-* first conversion, stopped just after its DONE
 save i(vsupa) i(vsupd) i(vsupl) ready done code7 code6 code5 code4 code3 code2 code1 code0
-tran 1n 1.905u
 
-* window from READY to the first DONE, twelve clock periods
-* With START high the sequencer leaves its idle cycle at the first edge after
-* READY, so this is the same twelve-cycle conversion that later runs DONE to DONE.
-* The load, sampling and auto-zero switches closed when the wait began, so the
-* switching that opens a later conversion falls outside this window, and the
-* figure reads slightly below one taken from DONE to DONE.
-let ready_rise = -1
-let first_done = -1
-meas tran ready_rise when v(ready)=0.9 rise=1
-meas tran first_done when v(done)=0.9 rise=1
-let ok = (ready_rise gt 0) & (first_done gt ready_rise)
-let ok = ok & (abs(first_done - ready_rise - 1.2u) lt 5n)
+* one run per input level, each stopped just after its second DONE
+* At 0.17 V (code 170) kept and discarded trials mix, and at 0.8 V every copy starts from VSSA and
+* charges the array to the top of the range.
+foreach level 170 800
+  let vlevel = $level / 1000
+  alter vin dc = $&vlevel
+  tran 1n 3.105u
 
-* supply currents in the window
-let idda = -i(vsupa) * 1e6
-let iddd = -i(vsupd) * 1e6
-let iddl = -i(vsupl) * 1e6
-let idda_ua = -1
-let drivers_ua = -1
-let logic_ua = -1
-if ok
-  meas tran idda_ua avg idda from=ready_rise to=first_done
-  meas tran drivers_ua avg iddd from=ready_rise to=first_done
-  meas tran logic_ua avg iddl from=ready_rise to=first_done
-else
-  echo running: the first conversion did not span twelve periods from READY to DONE
+  * window from the first DONE to the second, twelve clock periods
+  * The second conversion follows the first without an idle cycle, so the window holds the load,
+  * sampling and auto-zero switching that opens every conversion of a back-to-back run.
+  let ready_rise = -1
+  let first_done = -1
+  let second_done = -1
+  meas tran ready_rise when v(ready)=0.9 rise=1
+  meas tran first_done when v(done)=0.9 rise=1
+  meas tran second_done when v(done)=0.9 rise=2
+  let ok = (ready_rise gt 0) & (first_done gt ready_rise) & (second_done gt first_done)
+  let ok = ok & (abs(second_done - first_done - 1.2u) lt 5n)
+
+  * supply currents in the window
+  let idda = -i(vsupa) * 1e6
+  let iddd = -i(vsupd) * 1e6
+  let iddl = -i(vsupl) * 1e6
+  let idda_ua = -1
+  let drivers_ua = -1
+  let logic_ua = -1
+  if ok
+    meas tran idda_ua avg idda from=first_done to=second_done
+    meas tran drivers_ua avg iddd from=first_done to=second_done
+    meas tran logic_ua avg iddl from=first_done to=second_done
+  else
+    echo running: the conversion at $level mV did not span twelve periods from DONE to DONE
+  end
+  let ok = ok & (idda_ua gt 0) & (drivers_ua gt 0) & (logic_ua gt 0)
+
+  * code of the second conversion, read 2 ns after DONE rises
+  let code = 0
+  let weight = 128
+  foreach bit code7 code6 code5 code4 code3 code2 code1 code0
+    let bit_level = -1
+    meas tran bit_level find v($bit) at=second_done+2n
+    let code = code + weight * (bit_level gt 0.9)
+    let ok = ok & (bit_level gt -0.5)
+    let weight = weight / 2
+  end
+
+  * total, or a failing current when a check failed
+  * A logic that converts wrongly draws a current of no meaning, so the code must lie within
+  * 4 steps of the law's code (half-step offset, at most 255).
+  let law = floor(256 + ln(vlevel / 0.8) / ln(1.0182) + 0.5)
+  if law gt 255
+    let law = 255
+  end
+  let ok = ok & (abs(code - law) le 4)
+  if ok
+    let idd = idda_ua + drivers_ua + logic_ua
+  else
+    echo running: a measurement at $level mV did not complete
+    let idd = 1e6
+  end
+  echo running at $level mV: total $&idd uA, VDDA $&idda_ua, drivers $&drivers_ua, logic $&logic_ua, code $&code
+  set idd_$level = "$&idd"
+  set idda_$level = "$&idda_ua"
+  set drivers_$level = "$&drivers_ua"
+  set logic_$level = "$&logic_ua"
+  set code_$level = "$&code"
 end
-let ok = ok & (idda_ua gt 0) & (drivers_ua gt 0) & (logic_ua gt 0)
 
-* code of the conversion, read 2 ns after DONE rises
-let code = 0
-let weight = 128
-foreach bit code7 code6 code5 code4 code3 code2 code1 code0
-  let level = -1
-  meas tran level find v($bit) at=first_done+2n
-  let code = code + weight * (level gt 0.9)
-  let ok = ok & (level gt -0.5)
-  let weight = weight / 2
+* worse of the two levels
+let idd_170mv_ua = $idd_170
+let idda_170mv_ua = $idda_170
+let drivers_170mv_ua = $drivers_170
+let logic_170mv_ua = $logic_170
+let code_170mv = $code_170
+let idd_800mv_ua = $idd_800
+let idda_800mv_ua = $idda_800
+let drivers_800mv_ua = $drivers_800
+let logic_800mv_ua = $logic_800
+let code_800mv = $code_800
+let idd_ua = idd_170mv_ua
+if idd_800mv_ua gt idd_ua
+  let idd_ua = idd_800mv_ua
 end
-
-* total, or a failing current when a check failed
-* A logic that converts wrongly draws a current of no meaning, so the code must
-* lie within 4 steps of the law's 170.
-let ok = ok & (abs(code - 170) le 4)
-if ok
-  let idd_ua = idda_ua + drivers_ua + logic_ua
-else
-  echo running: a measurement did not complete
-  let idd_ua = 1e6
-end
-print idd_ua idda_ua drivers_ua logic_ua code
+print idd_ua idd_170mv_ua idda_170mv_ua drivers_170mv_ua logic_170mv_ua code_170mv
+print idd_800mv_ua idda_800mv_ua drivers_800mv_ua logic_800mv_ua code_800mv
 rusage traniter trantime tranpoints
 .endc
 .end
