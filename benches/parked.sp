@@ -75,6 +75,7 @@ foreach analog 0 1.9 1.7
   end
   * Runs stop at 6 us because the logic on cells costs about 12 CPU minutes over 10 us at ff_hot.
   tran 1n 6u
+  rusage traniter trantime tranpoints
 
   * window check
   * A window past the last time point would still average, so the run's end is checked first.
@@ -157,6 +158,5 @@ if $failed > 0
 end
 print idda_ua idda_corner_ua idda_vdda_high_ua idda_vdda_low_ua idda_drift_ua
 print drivers_ua drivers_corner_ua drivers_vdda_high_ua drivers_vdda_low_ua logic_corner_ua
-rusage traniter trantime tranpoints
 .endc
 .end
