@@ -73,8 +73,9 @@ foreach analog 0 1.9 1.7
     let expect_analog = $analog
     let expect_digital = 3.6 - $analog
   end
-  * Runs stop at 6 us because the logic on cells costs about 12 CPU minutes over 10 us at ff_hot.
-  tran 1n 6u
+  * The logic on cells costs about 12 CPU minutes over 10 us at 1 ns steps, so each run stops at 6 us
+  * and takes steps of up to 10 ns, which the quiet park allows.
+  tran 1n 6u 0 10n
   rusage traniter trantime tranpoints
 
   * window check
