@@ -110,12 +110,14 @@ RIF2 src_follow_8mv fin_follow_8mv 1k
 XFOLLOW8 fin_follow_8mv f_follow_8mv az azb vdig pump_p pump_n vneg_follow_8mv vdda follower_top
 CLF2 f_follow_8mv 0 150f
 
-* copy from VSSA into the trial-2 load, then held, at 0.8 V and 8 mV
-VLC1 src_copy probe 0.8
+* copy into the trial-2 load, then held, at 0.8 V and 8 mV
+* F starts from a tenth of the level, as on the candidate of a discarded trial 1, and the input
+* moves back to the holder 5 ns after the edge, as the top's follower input does.
+VLC1 src_copy probe pwl(0 0.8 760n 0.8 761n 0.08 805n 0.08 806n 0.8)
 RIC1 src_copy fin_copy 1k
 XCOPY fin_copy f_copy az azb cpyb pump_p pump_n vneg_copy vdda follower_top
 XLC1 f_copy b_copy rst cpy cpyb vdig vdda trial2_load
-VLC2 src_copy_8mv probe 8m
+VLC2 src_copy_8mv probe pwl(0 8m 760n 8m 761n 0.8m 805n 0.8m 806n 8m)
 RIC2 src_copy_8mv fin_copy_8mv 1k
 XCOPY8 fin_copy_8mv f_copy_8mv az azb cpyb pump_p pump_n vneg_copy_8mv vdda follower_top
 XLC2 f_copy_8mv b_copy_8mv rst cpy cpyb vdig vdda trial2_load

@@ -35,15 +35,15 @@ Vstart start_src 0 {vdig}
 Rstart start_src start 1k
 
 * converter
-Xlogic vddl 0 clk rst_n pd start dp dn q d3 d5_b d6 d7_b d8 d9_b d13 code7 code6 code5 code4 code3 code2 code1 code0
+Xlogic vddl 0 clk rst_n pd start dp dn q d3 d5_b d6 d7_b d8 d9_b code7 code6 code5 code4 code3 code2 code1 code0
 + done ready go e_load e_hv e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7 e_tb6 e_tb5 e_tb4 e_tb3 e_tb2 e_tb1
 + e_tb0 e_ta6 e_ta5 e_ta4 e_ta3 e_ta2 e_ta1 e_ta0 e_bf7 e_bf6 e_bf5 e_bf4 e_bf3 e_bf2 e_bf1 e_bf0 e_samp e_bot
-+ e_az e_os e_hs_b e_ra_b e_rb_b e_rf_b e_bs7_b e_bs6_b e_bs5_b e_bs4_b e_bs3_b e_bs2_b e_bs1_b e_bs0_b
++ e_az e_os e_hs_b e_ra_b e_rb_b e_bs7_b e_bs6_b e_bs5_b e_bs4_b e_bs3_b e_bs2_b e_bs1_b e_bs0_b
 + e_latch_b pump_p pump_n krelog_logic_gl
 Xadc vin vref go pd e_load e_hv e_cwa e_cwb e_cma e_cmb e_fa e_fb e_fv e_tb7 e_tb6 e_tb5 e_tb4 e_tb3 e_tb2 e_tb1
 + e_tb0 e_ta6 e_ta5 e_ta4 e_ta3 e_ta2 e_ta1 e_ta0 e_bf7 e_bf6 e_bf5 e_bf4 e_bf3 e_bf2 e_bf1 e_bf0 e_samp e_bot
-+ e_az e_os e_hs_b e_ra_b e_rb_b e_rf_b e_bs7_b e_bs6_b e_bs5_b e_bs4_b e_bs3_b e_bs2_b e_bs1_b e_bs0_b
-+ e_latch_b pump_p pump_n d3 d5_b d6 d7_b d8 d9_b d13 dp dn q vdda 0 vddd 0 krelog_analog
++ e_az e_os e_hs_b e_ra_b e_rb_b e_bs7_b e_bs6_b e_bs5_b e_bs4_b e_bs3_b e_bs2_b e_bs1_b e_bs0_b
++ e_latch_b pump_p pump_n d3 d5_b d6 d7_b d8 d9_b dp dn q vdda 0 vddd 0 krelog_analog
 
 * supplies as the corner sets them, read back after every reset
 .csparam supply_analog={vdd} supply_digital={vdig}
