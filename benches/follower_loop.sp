@@ -71,34 +71,34 @@ VDIG vdig 0 {vdig}
 VPP pump_p 0 pulse(0 {vdig} 0 0.3n 0.3n 99.7n 200n)
 VPN pump_n 0 pulse({vdig} 0 0 0.3n 0.3n 99.7n 200n)
 
-* auto-zero for 200 ns, after the rail has settled
-VAZ az_src 0 pwl(0 0 500n 0 501n {vdig} 700n {vdig} 701n 0)
+* auto-zero for 200 ns from 800 ns, after the rail has settled at every corner (about 650 ns at ss_cold)
+VAZ az_src 0 pwl(0 0 800n 0 801n {vdig} 1000n {vdig} 1001n 0)
 RAZ az_src az 200
-VAZB azb_src 0 pwl(0 {vdig} 500n {vdig} 501n 0 700n 0 701n {vdig})
+VAZB azb_src 0 pwl(0 {vdig} 800n {vdig} 801n 0 1000n 0 1001n {vdig})
 RAZB azb_src azb 200
 
 * target reset for 3 ns from 5 ns after a clock edge, as the top resets a target, then copy from 8 ns on
-VRST rst_src 0 pwl(0 0 804n 0 805n {vdig} 807n {vdig} 808n 0)
+VRST rst_src 0 pwl(0 0 1104n 0 1105n {vdig} 1107n {vdig} 1108n 0)
 RRST rst_src rst 200
-VCPY cpy_src 0 pwl(0 0 808n 0 809n {vdig})
+VCPY cpy_src 0 pwl(0 0 1108n 0 1109n {vdig})
 RCPY cpy_src cpy 200
-VCPYB cpyb_src 0 pwl(0 {vdig} 808n {vdig} 809n 0)
+VCPYB cpyb_src 0 pwl(0 {vdig} 1108n {vdig} 1109n 0)
 RCPYB cpyb_src cpyb 200
 
-* probe tones, 0.2 mV each from 900 ns, after the copy has settled
-* Every tone lies on the 0.5 MHz grid of the 2 us window from 1 us, and no two
+* probe tones, 0.2 mV each from 1.2 us, after the copy has settled
+* Every tone lies on the 0.5 MHz grid of the 2 us window from 1.3 us, and no two
 * differ by a multiple of 5 MHz, so neither the pump's harmonics nor their mixing
 * products fall on a tone. The grid holds nine such tones, and the lowest reach the
 * auto-zero loop's crossover near 2 MHz at ss_cold.
-VT1 tone1 0 sin(0 0.2m 1.5meg 900n)
-VT2 tone2 tone1 sin(0 0.2m 3meg 900n)
-VT3 tone3 tone2 sin(0 0.2m 4meg 900n)
-VT4 tone4 tone3 sin(0 0.2m 5.5meg 900n)
-VT5 tone5 tone4 sin(0 0.2m 9.5meg 900n)
-VT6 tone6 tone5 sin(0 0.2m 16meg 900n)
-VT7 tone7 tone6 sin(0 0.2m 27meg 900n)
-VT8 tone8 tone7 sin(0 0.2m 43.5meg 900n)
-VT9 probe tone8 sin(0 0.2m 72.5meg 900n)
+VT1 tone1 0 sin(0 0.2m 1.5meg 1200n)
+VT2 tone2 tone1 sin(0 0.2m 3meg 1200n)
+VT3 tone3 tone2 sin(0 0.2m 4meg 1200n)
+VT4 tone4 tone3 sin(0 0.2m 5.5meg 1200n)
+VT5 tone5 tone4 sin(0 0.2m 9.5meg 1200n)
+VT6 tone6 tone5 sin(0 0.2m 16meg 1200n)
+VT7 tone7 tone6 sin(0 0.2m 27meg 1200n)
+VT8 tone8 tone7 sin(0 0.2m 43.5meg 1200n)
+VT9 probe tone8 sin(0 0.2m 72.5meg 1200n)
 
 * follow, light load, at 0.8 V and 8 mV
 VLF1 src_follow probe dc 0.8 ac 1
@@ -113,11 +113,11 @@ CLF2 f_follow_8mv 0 150f
 * copy into the trial-2 load, then held, at 0.8 V and 8 mV
 * F starts from a tenth of the level, as on the candidate of a discarded trial 1, and the input
 * moves back to the holder 5 ns after the edge, as the top's follower input does.
-VLC1 src_copy probe pwl(0 0.8 760n 0.8 761n 0.08 805n 0.08 806n 0.8)
+VLC1 src_copy probe pwl(0 0.8 1060n 0.8 1061n 0.08 1105n 0.08 1106n 0.8)
 RIC1 src_copy fin_copy 1k
 XCOPY fin_copy f_copy az azb cpyb pump_p pump_n vneg_copy vdda follower_top
 XLC1 f_copy b_copy rst cpy cpyb vdig vdda trial2_load
-VLC2 src_copy_8mv probe pwl(0 8m 760n 8m 761n 0.8m 805n 0.8m 806n 8m)
+VLC2 src_copy_8mv probe pwl(0 8m 1060n 8m 1061n 0.8m 1105n 0.8m 1106n 8m)
 RIC2 src_copy_8mv fin_copy_8mv 1k
 XCOPY8 fin_copy_8mv f_copy_8mv az azb cpyb pump_p pump_n vneg_copy_8mv vdda follower_top
 XLC2 f_copy_8mv b_copy_8mv rst cpy cpyb vdig vdda trial2_load
@@ -161,16 +161,16 @@ set wr_singlescale
 set wr_vecnames
 
 * transient, kept from the copy on
-tran 0.1n 3u 0.8u 0.4n uic
+tran 0.1n 3.3u 1.1u 0.4n uic
 wrdata loop.txt fin_follow f_follow fin_follow_8mv f_follow_8mv fin_copy f_copy fin_copy_8mv f_copy_8mv fin_az f_az fin_az_8mv f_az_8mv
 
 * rail levels from the pump, at the copy and over the window
 let vneg_copy_v = 1e3
 let vneg_follow_v = 1e3
 let vneg_follow_8mv_v = 1e3
-meas tran vneg_copy_v avg v(vneg_copy) from=800n to=900n
-meas tran vneg_follow_v avg v(vneg_follow) from=1u to=3u
-meas tran vneg_follow_8mv_v avg v(vneg_follow_8mv) from=1u to=3u
+meas tran vneg_copy_v avg v(vneg_copy) from=1100n to=1200n
+meas tran vneg_follow_v avg v(vneg_follow) from=1.3u to=3.3u
+meas tran vneg_follow_8mv_v avg v(vneg_follow_8mv) from=1.3u to=3.3u
 let ok = (vneg_copy_v lt 1e2) & (vneg_follow_v lt 1e2) & (vneg_follow_8mv_v lt 1e2)
 if ok
   print vneg_copy_v vneg_follow_v vneg_follow_8mv_v
@@ -180,12 +180,12 @@ end
 
 * copy settling: last time outside 0.72 mV of FIN before the next pump edge
 let target_reset_v = 1e3
-meas tran target_reset_v find v(b_copy) at=807n
-let inside = (time ge 808n) * (time lt 899n)
+meas tran target_reset_v find v(b_copy) at=1107n
+let inside = (time ge 1108n) * (time lt 1199n)
 let bad = abs(v(b_copy) - v(fin_copy)) gt 0.72m
 let last_bad = vecmax(time * inside * bad)
-let copy_settle_ns = last_bad * 1e9 - 808
-if (abs(target_reset_v) lt 10m) & (last_bad lt 898n)
+let copy_settle_ns = last_bad * 1e9 - 1108
+if (abs(target_reset_v) lt 10m) & (last_bad lt 1198n)
   print copy_settle_ns
 else
   echo follower_loop: the target was not reset, or the copy had not settled 90 ns after it began
@@ -198,10 +198,10 @@ let copy_target_08 = 1e3
 let copy_input_08 = -1e3
 let copy_target_8m = 1e3
 let copy_input_8m = -1e3
-meas tran copy_target_08 find v(b_copy) at=850n
-meas tran copy_input_08 find v(fin_copy) at=850n
-meas tran copy_target_8m find v(b_copy_8mv) at=850n
-meas tran copy_input_8m find v(fin_copy_8mv) at=850n
+meas tran copy_target_08 find v(b_copy) at=1150n
+meas tran copy_input_08 find v(fin_copy) at=1150n
+meas tran copy_target_8m find v(b_copy_8mv) at=1150n
+meas tran copy_input_8m find v(fin_copy_8mv) at=1150n
 let copy_err_08_lsb = (copy_target_08 - copy_input_08) / (0.8 * 0.0182)
 let copy_err_8mv_lsb = (copy_target_8m - copy_input_8m) / (8m * 0.0182)
 if (abs(copy_err_08_lsb) lt 1e3) & (abs(copy_err_8mv_lsb) lt 1e3)
@@ -216,10 +216,10 @@ let az1_follow = 1e3
 let az2_follow = 1e3
 let az1_follow_8mv = 1e3
 let az2_follow_8mv = 1e3
-meas tran az1_follow avg v(xfollow.xf.az1) from=1u to=3u
-meas tran az2_follow avg v(xfollow.xf.az2) from=1u to=3u
-meas tran az1_follow_8mv avg v(xfollow8.xf.az1) from=1u to=3u
-meas tran az2_follow_8mv avg v(xfollow8.xf.az2) from=1u to=3u
+meas tran az1_follow avg v(xfollow.xf.az1) from=1.3u to=3.3u
+meas tran az2_follow avg v(xfollow.xf.az2) from=1.3u to=3.3u
+meas tran az1_follow_8mv avg v(xfollow8.xf.az1) from=1.3u to=3.3u
+meas tran az2_follow_8mv avg v(xfollow8.xf.az2) from=1.3u to=3.3u
 let ok = ok & (az1_follow lt 1e2) & (az2_follow lt 1e2) & (az1_follow_8mv lt 1e2) & (az2_follow_8mv lt 1e2)
 
 * loop gain at 1 kHz on the rail's mean level

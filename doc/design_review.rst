@@ -373,19 +373,31 @@ voltages and supply pairings.
      - Running at 0.8 V (tt, first conversion from READY to DONE): 416.4 uA against 400, while the running
        bench converted 0.17 V alone (391.9 uA).
      - serious
-     - RUNNING_FIX
+     - The running bench converts 0.17 V and 0.8 V, each over one whole conversion of a back-to-back run from
+       DONE to DONE, and running takes the worse. The follower sink's reference into VNEG went from 10 uA to
+       2.5 uA, with the sink built from 20 units of the reference diode so the ratio holds at every corner
+       (note sink-reference-into-the-rail). One run at tt read 388.3 uA at 0.8 V and 363.8 uA at 0.17 V.
      - running
    * - DR-41
      - Parked at ff_hot with VDD at 1.7 V and VDDA at 1.9 V: 0.90 uA on VDDA, because the copy-gate NAND of the
        follower's bypass has standard-Vt PMOS on VDDA whose gates the drivers hold at VDD.
      - minor
-     - PARKED_FIX
+     - The parked bench runs the corner's own supplies and both unequal pairings, on the kit's logic cells
+       because d_cosim runs once per process (note cosim-once-per-process), and parked takes the worst. The
+       NAND's PMOS are high-Vt at 0.84 um (note copy-gate-nand-at-unequal-supplies). One run at ff_hot read
+       0.784 uA with VDDA at 1.9 V and VDD at 1.7 V.
      - parked
    * - DR-42
      - krelog_negrail put 2.0 to 2.5 V on 1.8 V devices (MI and M7 running, M6 and MN at power-down entry) and
        forward-biased the p-wells of M3 and M4 by 0.4 to 0.6 V at each transfer.
      - serious
-     - NEGRAIL_FIX
+     - Partly fixed. MI, M7, MN and M6 are thick-oxide devices, with MN 16/1 so that the rail still starts
+       before the first auto-zero at ss_cold, and a thick cascode sits above MR (note negrail-device-voltages).
+       The negrail bench prints the largest voltage across any two terminals of every 1.8 V device, running and
+       at power-down entry and release: 1.88, 1.78 and 2.00 V at tt, ss_cold and ff_hot, where M1 to M4 see the
+       two flying nodes. A 6 um plate pull-down with a keeper on its NOR gave 1.94 V at ff_hot in a patched
+       netlist, but stretched the transfer past 20 ns at ss_cold. The p-well junctions of the pump switches are still forward-biased by 0.8 to 1.1 V at release
+       and entry.
      - negrail (``negrail_device_v``)
    * - DR-43
      - Nothing in the schematics said that an NMOS with its body on VNEG or VDEEP needs an isolated p-well in

@@ -55,7 +55,10 @@ def trial_errors(time, waves, high, period=100e-9):
             target = "b" if holder == "a" else "a"
             candidate = at(target, end)
             held_start, held_end = at(holder, start), at(holder, end)
-            if abs(at("fin", end) - candidate) > abs(at("fin", end) - held_end):
+            # The holder can drop onto its candidate at 8 mV, so the follower input is held to the
+            # target within a quarter of the share's step rather than compared with the holder.
+            step = held_start * (1 - ALPHA ** -weight)
+            if abs(at("fin", end) - candidate) > 0.25 * step:
                 raise ValueError(f"trial {trial} after {sampled * 1e9:.1f} ns: the follower input is not on the target")
             if min(candidate, reference, held_start, held_end) <= 0:
                 raise ValueError(f"trial {trial} after {sampled * 1e9:.1f} ns: non-positive level")

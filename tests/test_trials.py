@@ -191,6 +191,25 @@ def test_follower_on_the_holder_fails(tmp_path):
         trials.trial_errors(time, waves, HIGH)
 
 
+def test_follower_on_the_target_with_a_dropped_holder(tmp_path):
+    print("checking a trial 8 whose holder dropped onto its candidate, with the follower input on the target")
+    path = fake_run(tmp_path / "run.txt", [0.008])
+    time, waves = trials.read_wrdata(path, trials.NAMES)
+    results = trials.trial_errors(time, waves, HIGH)
+    end = np.searchsorted(time, 11 * PERIOD - 1e-9)
+    candidate = waves["fin"][end]
+    target = "a" if abs(waves["a"][end] - candidate) < abs(waves["b"][end] - candidate) else "b"
+    holder = "b" if target == "a" else "a"
+    step = waves[holder][np.searchsorted(time, 10 * PERIOD)] * (1 - ALPHA ** -1)
+    late = (time >= 10.5 * PERIOD) & (time < 11 * PERIOD)
+    waves[holder][late] = candidate + 2e-6
+    waves["fin"][late] = candidate + 1.5e-6
+    assert len(trials.trial_errors(time, waves, HIGH)) == len(results)
+    waves["fin"][late] = candidate + 0.5 * step
+    with pytest.raises(ValueError):
+        trials.trial_errors(time, waves, HIGH)
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     print("checking a missing, a garbled, a short and an old-layout file")
     with pytest.raises(FileNotFoundError):

@@ -37,11 +37,11 @@ code is floor(N + 1/2).
 | krelog_sampler | xschem | Bottom-plate sampler with 2 pF hold capacitor and edge shaping |
 | krelog_cell | xschem | Storage and ratio capacitors, copy, reset, share and follower-input switches |
 | krelog_follower | xschem | Two-stage Miller follower, LVT PMOS input, auto-zero through a nulling pair, 2.7 kOhm across the 8.4 kOhm nulling resistor while no copy switch is closed |
-| krelog_preamp | xschem | Three-stage LVT PMOS-input preamp with output offset storage |
+| krelog_preamp | xschem | Three-stage LVT PMOS-input preamp with output offset storage, its stages equalized from the copy until 28 ns after it |
 | krelog_latch | xschem | StrongARM latch with return-to-zero outputs and an SR stage |
 | krelog_bias | xschem | Beta-multiplier bias with start-up and power-down |
 | krelog_negrail | xschem | Charge pump into a deep rail and a flipped follower that holds the follower's sinking rail VNEG near -0.55 V |
-| krelog_drivers | xschem | Delay line of seven taps and the gate buffer of every switch |
+| krelog_drivers | xschem | Delay line of six taps and the gate buffer of every switch |
 | krelog_analog | SPICE | Analog top of the blocks above |
 | krelog_seq, krelog_phases | SystemVerilog | Conversion and wake-up sequencer, and the decoder of switch phases |
 
@@ -120,13 +120,17 @@ The follower's stability, gain and settling figures come from its own bench, in 
 its own krelog_negrail driven like the top, runs a real auto-zero first, and copies into the cell's trial-2
 load built from the cell's devices. The phase margins come from a multi-tone transient, and only the 1 kHz
 loop gain from an AC run, on the rail's mean level. Where this bench differs from the top it says so here. Its
-copy cases reset F together with the target before the copy, while in the top F still stands at the holder when
-the copy of trial 2 onwards starts (in trial 1 it starts from the input, review DR-34), and its copy gate is an
-ideal edge, so copy_settle is a design-target figure and not the top's. The negative rail's figures come from
+copy cases start with F on a tenth of the level, as on the candidate of a discarded trial 1, and move the input
+to the holder as the target is reset, as the top does in trial 2; its copy gate is an ideal edge, so copy_settle
+is a design-target figure and not the top's. The negative rail's figures come from
 its own bench on the logic's pump phases, with the follower at 8 mV as its load and both copy gates held high,
 so the follower's bypass stays closed there while in the top it opens in every copy. The hold bench drives the
 cell's switches through the drivers in the state between trials, but F is a source there, so holder_droop is a
-design target. The comparator is measured on its own bench with ideal gate edges. Figures marked "hand run"
+design target. The comparator's resolution, offset and current come from its own bench with ideal gate edges and
+a source for F. Its decisions after a swing come from the swing bench, which drives F through the follower on its
+rail from a holder 10, 3, 1.8 and 1.018 times VS down to a candidate 0.25 LSB on either side of VS, with the
+copy gates timing the preamp's equalizers; F carries the cell's open switches but no target while it follows
+the holder, which is lighter than the top. Figures marked "hand run"
 come from single runs of the benches in `benches/model` by the make targets `model-bench` and `model-agreement`
 on the first-cut drivers; they are not part of CI yet.
 
