@@ -336,14 +336,16 @@ voltages and supply pairings.
        conversion's trials, and at 8 mV the comparator's threshold differed by more than 11 uV between two
        conversions (a probe deck of the wake run with the 4 um trim).
      - major
-     - Not fixed. Before the wider copy switch the same bench read 5, 5 and 5, and with the 4 um trim 4, 4 and
+     - Fixed with DR-38: with the preamp's equalizers and without the follower output reset the wake bench at
+       ss_cold reads 1, 1 and 1 (ideal 1) and the first valid code comes 1.76 us after the release at every
+       corner (clean-clone run of commit 1ba559b). Before the wider copy switch the same bench read 5, 5 and 5, and with the 4 um trim 4, 4 and
        5. A probe of the same release at ss_cold (input held at 8 mV, 0.5 ns step limit, VS, F and the
        preamp's nodes saved) read 3 in its first conversion as in its second. In both conversions trials 7 and 8
        discarded candidates 10 uV to 160 uV above VS, while the preamp's output read -40 mV at 10 uV of input,
        so the comparator's threshold after the trials' swings lay 0.13 to 0.3 mV above VS. That threshold, and
        not a state left from the release, puts 8 mV on the edge between codes 3 and 4, where tens of
-       microvolts decide the first code. The fix belongs with the comparator's recovery (DR-33).
-     - wake at ss_cold (pending)
+       microvolts decide the first code.
+     - wake at every corner
    * - DR-38
      - Levels just above a first candidate, after F comes down from the holder: at tt 79.8, 81.0 and 83.0 mV
        converted to 127 (ideal 128 to 130), and B kept the trial-1 candidate with VS 3.7 mV above it; at
@@ -354,9 +356,12 @@ voltages and supply pairings.
      - Partly fixed. NMOS switches across the three stage outputs hold them equalized from the copy until 28 ns
        after its last switch opens, timed by an RC ramp in the preamp that the copy gates clear (note
        preamp-recovery-after-the-copy). The follower output reset, whose release threw F back up by up to
-       0.3 V, was removed with its D13 tap (note follower-output-reset-bounce). The window bench reads 1.51,
-       1.51 and 3.12 LSB at tt, ss_cold and ff_hot (3.28 at every corner before) and the swing bench 3, 2 and
-       5 wrong decisions out of 18. What is left is F's slew and tail after the share (note
+       0.3 V, was removed with its D13 tap (note follower-output-reset-bounce). The storage trim was then
+       centred again (1.45 units), because the comparator no longer kept candidates just below VS at ss_cold,
+       which had hidden the cell's low trial-2 candidate there. The window bench reads 1.68, 1.74 and 2.07 LSB
+       at tt, ss_cold and ff_hot (3.28 at every corner before) and the swing bench 3, 3 and 6 wrong decisions
+       out of 24 (clean-clone run of commit 1ba559b). The wake bench's first code at 8 mV is now the later
+       ones' at every corner, so wake_up is met. What is left is F's slew and tail after the share (note
        decisions-after-a-large-swing), with three attempts recorded there.
      - swing (``swing_decisions``), window (``window_codes``), both pending
    * - DR-39
@@ -376,7 +381,11 @@ voltages and supply pairings.
      - The running bench converts 0.17 V and 0.8 V, each over one whole conversion of a back-to-back run from
        DONE to DONE, and running takes the worse. The follower sink's reference into VNEG went from 10 uA to
        2.5 uA, with the sink built from 20 units of the reference diode so the ratio holds at every corner
-       (note sink-reference-into-the-rail). One run at tt read 388.3 uA at 0.8 V and 363.8 uA at 0.17 V.
+       (note sink-reference-into-the-rail). The clean-clone run of commit 1ba559b read 360.5 uA at 0.8 V (320.0 uA VDDA,
+       15.9 uA drivers, 24.6 uA logic) and 350.8 uA at 0.17 V at tt. A first run of the new bench, before the follower
+       output reset was removed (DR-38), read 388.3 uA; the follower sourced about 0.6 mA into that reset for 4 ns
+       of every trial (probe at 83 mV), about 16 uA on average by estimate, and the rest of the difference has not
+       been attributed.
      - running
    * - DR-41
      - Parked at ff_hot with VDD at 1.7 V and VDDA at 1.9 V: 0.90 uA on VDDA, because the copy-gate NAND of the
@@ -385,7 +394,9 @@ voltages and supply pairings.
      - The parked bench runs the corner's own supplies and both unequal pairings, on the kit's logic cells
        because d_cosim runs once per process (note cosim-once-per-process), and parked takes the worst. The
        NAND's PMOS are high-Vt at 0.84 um (note copy-gate-nand-at-unequal-supplies). One run at ff_hot read
-       0.784 uA with VDDA at 1.9 V and VDD at 1.7 V.
+       0.784 uA with VDDA at 1.9 V and VDD at 1.7 V; the clean-clone run of commit 1ba559b, with the rail's thick
+       devices and the preamp's timer in, read 0.974 uA there (0.911 uA with equal supplies), which is met with
+       little margin and not yet attributed.
      - parked
    * - DR-42
      - krelog_negrail put 2.0 to 2.5 V on 1.8 V devices (MI and M7 running, M6 and MN at power-down entry) and

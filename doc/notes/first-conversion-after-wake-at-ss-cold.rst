@@ -1,8 +1,8 @@
 First conversion after a wake-up at ss_cold
 ===========================================
 
-Open, cause found. The wake bench at ss_cold converts 8 mV to 4 in the first conversion after the power-down
-release and to 3 in the next two (ideal 1), so its first valid code comes 2.96 us after the release against 2 us. The
+Fixed, see the last paragraph. The wake bench at ss_cold converted 8 mV to 4 in the first conversion after the power-down
+release and to 3 in the next two (ideal 1), so its first valid code came 2.96 us after the release against 2 us. The
 array starts empty in all three (the array is cleared at the end of each conversion, note
 ratio-capacitors-carried-into-the-next-conversion), so a state still settling after the release was suspected
 first.
@@ -35,3 +35,8 @@ At trial 7 the preamp's output read -40 mV with F 10 uV above VS, so the thresho
 of F lies 0.13 to 0.3 mV above VS at ss_cold. Both wrong discards make the code 3 where the ideal law gives 1, and
 they put 8 mV near the edge between codes 3 and 4, where the bench's step limit alone moves the first code. The
 fix is the comparator's recovery after F's swing (review DR-33), not a change to the wake-up sequence.
+
+With the preamp's stages equalized until 28 ns after each copy and the follower output reset removed (notes
+preamp-recovery-after-the-copy and follower-output-reset-bounce), the wake bench at ss_cold converts 8 mV to 1
+in all three conversions (ideal 1), and the first valid code comes 1.76 us after the release at every corner
+(clean-clone run of commit 1ba559b).

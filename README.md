@@ -51,67 +51,97 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 ## Results
 
 Every figure below is on the schematic (no layout is drawn yet). Unless a row says "hand run", it comes from one
-run of `.ci/run` on a clean clone of commit bf966b0 (21 December 2026, 15 minutes of wall time on eight cores,
-HOME empty). The circuits are those of commit 049a417, so its figures equal that commit's clean-clone run. The
-table lists every row of the specification and the project's own design targets, and the reasons for each open
-row are in `signoff/pending`.
+run of `.ci/run` on a clean clone of commit 1ba559b (22 December 2026, 42 minutes of wall time on eight cores,
+HOME empty, SIGNOFF OPEN). The table lists every row of the specification and the project's own rows and design
+targets, and the reasons for each open row are in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 | --- | --- | --- | --- | --- | --- |
-| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.00 | 1.25 | 1.14 | met |
+| telemetry_tt, telemetry: code error, 16 levels 200 mV to 0.8 V | 1.5 LSB | 1.00 | 1.00 | 1.14 | met |
 | telemetry_mismatch: the same, 8 fixed-seed samples at tt | 1.5 LSB | 1.00 in every sample | | | met |
-| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 0.56 | 1.16 | 0.96 | open, three attempts recorded |
-| follower_stability: worst phase margin | 60 deg min | 68.8 | 62.4 | 66.5 | met |
+| injection: worst trial error at 8 mV, 80 mV, 0.8 V | 0.25 LSB | 0.73 | 0.91 | 1.13 | open, three attempts recorded |
+| follower_stability: worst phase margin | 60 deg min | 68.6 | 62.5 | 66.2 | met |
 | bias_startup: start-up after PD release or supply ramp | 500 ns | 170 | 173 | 163 | met |
 | follower_headroom: tail Vsd above Vdsat at 0.8 V | 50 mV min | 307 | 59 | 554 | met |
 | preamp_headroom | 50 mV min | 325 | 100 | 549 | met |
-| parked: VDDA current, PD high, clock stopped | 1 uA | 0.004 | 0.002 | 0.74 | met |
-| wake_up: PD release to the first valid conversion (8 mV and 0.5 V) | 2 us | 1.76 | 2.96 | 1.76 | open at ss_cold, three attempts recorded (review DR-37) |
-| running: active current at 10 MHz, conversion at 0.17 V | 400 uA | 391.9 | | | met |
+| parked: VDDA current, PD high, clock stopped, worst supply pairing | 1 uA | 0.010 | 0.006 | 0.974 | met |
+| wake_up: PD release to the first valid conversion (8 mV and 0.5 V) | 2 us | 1.76 | 1.76 | 1.76 | met |
+| running: active current at 10 MHz, worse of 0.17 V and 0.8 V, DONE to DONE | 400 uA | 360.5 | | | met |
 | wide_range, wide_range_step: model, 8 mV to 0.8 V | 2.0, 0.5 LSB | 10.5, 5.3 | | | open, hand run on the first cut |
 | model_agreement: model against transistor codes | 1 LSB | 2 | | | open, hand run on the first cut |
 | sequencer_bench: failures of the self-checking bench | 0 | 0 | | | met |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | met |
 | sequencer_route: routing and DRC violations | 0 | 0 | | | met |
-| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.098 | | | met |
+| sequencer_setup, sequencer_hold: slack at slow and fast corners, 5 % derate | 0 ns min | 0.000, 0.103 | | | met |
 | wide_range_offset (stretch): untrimmed offset at 8 mV, 3 sigma | 2 LSB | about 12 | | | printed, hand run on the first cut |
 | wide_range_stretch (stretch): model at tt | 1 LSB | 10.5 | | | printed, hand run on the first cut |
+| window_codes (project row): levels just above the first candidates of trials 1 to 3 | 1.5 LSB | 1.68 | 1.74 | 2.07 | open, three attempts recorded |
+| swing_decisions (project row): wrong decisions of 24 after F comes down from a holder | 0 | 3 | 3 | 6 | open, three attempts recorded |
+| negrail_device_v (project row): largest voltage across a 1.8 V device of the rail | 1.95 V | 1.88 | 1.78 | 2.00 | open at ff_hot |
 | rail_top (project row): VNEG's highest after the first auto-zero | -0.3 V max | -0.55 | -0.63 | -0.46 | met |
-| copy_settle (project target): follower copy into the trial-2 load | 38 ns | 26.4 | 29.5 | 29.1 | met |
-| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 56.5 | 57.6 | 32.3 | open |
+| copy_settle (project target): copy into the trial-2 load from a tenth of the level | 38 ns | 39.7 | 45.8 | 27.0 | open |
+| follower_gain_8mv (project target): loop gain at 8 mV output | 60 dB min | 56.4 | 57.0 | 32.3 | open |
 | sampler_pedestal (project target): pedestal at 8 mV, worst supply pairing | 0.2 LSB | 0.07 | 0.24 | 0.17 | open |
 | holder_droop (design target): holders at 8 mV over 900 ns, input stepped after sampling | 0.2 LSB | 0.03 | 0.01 | 0.40 | open at ff_hot |
-| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 0.56 | 1.16 | 0.96 | open |
+| trial_error (project target): one trial at 8 mV, 80 mV, 0.8 V | 0.2 LSB | 0.73 | 0.91 | 1.13 | open |
 | code_above_range, code_below_range: codes at 0.9 V and 5 mV | 255, 0 | 255, 0 | 255, 0 | 255, 0 | met |
 | latch_resolve (design target): latch decision on 1 mV | 3 ns | 0.74 | 0.97 | 0.62 | met |
 | comparator_decisions (design target): wrong decisions on the comparator bench | 0 | 4 | 4 | 4 | open |
-| pump_rail (project target): settled VNEG with the follower as load | -0.25 V max | -0.56 | -0.64 | -0.47 | met |
-| rail_floor (project target): VNEG's lowest | -1.0 V min | -0.57 | -0.65 | -0.49 | met |
-| pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.4, 13.8 | 9.8, 19.2 | 6.2, 11.7 | met |
-| pump_current (project target): pump current over its load | 1.5 | 1.46 | 1.56 | 1.44 | open at ss_cold |
-| rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.01 | 0.17 | met |
-| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 1.3 | 1.6 | 22.5 | open at ff_hot |
-| line_length (design target): GO to the last tap of the delay line | 30 ns | 12.9 | 19.1 | 9.6 | met |
+| pump_rail (project target): settled VNEG with the follower as load | -0.25 V max | -0.55 | -0.63 | -0.48 | met |
+| rail_floor (project target): VNEG's lowest | -1.0 V min | -0.57 | -0.65 | -0.53 | met |
+| pump_window_start, pump_window_end (project targets): transfer after the rising edge | 5, 20 ns | 7.3, 13.8 | 9.8, 19.2 | 6.1, 11.8 | met |
+| pump_current (project target): pump current over its load | 1.5 | 1.52 | 1.62 | 1.49 | open at tt and ss_cold |
+| rail_drift (project target): F's movement at 8 mV from the rail's drift over a conversion | 7 uV | 0.01 | 0.02 | 0.28 | met |
+| rail_fall (project target): F's movement at 8 mV within 10 ns of the falling edge | 7 uV | 4.5 | 9.4 | 73.8 | open at ss_cold and ff_hot |
+| line_length (design target): GO to the last tap of the delay line | 30 ns | 9.0 | 13.7 | 6.7 | met |
 
 The sixteen codes at tt are 179, 184, 189, 194, 199, 205, 210, 215, 220, 225, 231, 236, 241, 246, 251 and 255
 for levels spaced evenly in log from 200 mV to 0.8 V, against 179, 184, 189, 195, 200, 205, 210, 215, 220, 225,
 230, 236, 241, 246, 251 and 255 from the ideal law. The worst error is the -1 LSB of the saturated code at
-0.8 V. At ss_cold codes are one step high at a few levels and at ff_hot one step low at a few, because the
-storage trim is centred between the corners (note copy-switches-near-0v8-at-ss-cold). Each mismatch sample
-prints the sum of its sixteen held values, read before the end-of-conversion clear, and these sums spread from
-7014 mV to 7029 mV over the eight samples. At 8 mV the wake bench's codes are 0 at tt and ff_hot against an
-ideal 1, and at ss_cold 4 in the first conversion after the release and 3 after it, because the comparator's
-threshold after the trials' swings of F lies 0.13 to 0.3 mV above VS there (review DR-37).
+0.8 V. The storage trim is centred between tt and ss_cold (note copy-switches-near-0v8-at-ss-cold and review
+DR-38). Each mismatch sample prints the sum of its sixteen held values, read before the end-of-conversion clear,
+and these sums spread from 7006 mV to 7040 mV over the eight samples. At 8 mV the wake bench's codes are 0 at tt
+and ff_hot and 1 at ss_cold (ideal 1), in the first conversion after the release as in the later ones.
 
-One sixteen-level run took 413 CPU seconds at tt (415,157 iterations, 108,469 time points), 417 at ss_cold
-(420,606 iterations, 108,771 time points) and 398 at ff_hot (402,366 iterations, 104,988 time points), and the
-eight mismatch samples 379 to 426 seconds, eleven runs sharing the eight cores. The same design took 1860 CPU
-seconds at tt in the clean-clone run of 049a417 on another machine, so compare runs by their time points and
-iterations, which repeat.
+The window bench converts seventeen levels back to back. Its codes, against the ideal law's:
+
+| Level (mV) | Placed | Ideal | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| 449.18 | trial 3 from the top, +0.5 % | 224 | 224 | 224 | 224 |
+| 800.00 | top of the range | 255 | 255 | 255 | 255 |
+| 79.41 | trial 1, +0.5 % | 128 | 127 | 127 | 127 |
+| 455.88 | trial 3 from the top, +2 % | 225 | 225 | 225 | 225 |
+| 80.59 | trial 1, +2 % | 129 | 128 | 127 | 127 |
+| 469.29 | trial 3 from the top, +5 % | 226 | 226 | 227 | 226 |
+| 82.96 | trial 1, +5 % | 130 | 129 | 131 | 129 |
+| 247.71 | code 191 | 191 | 191 | 192 | 191 |
+| 252.61 | trial 2 from the top, +0.5 %, after code 191 | 192 | 192 | 193 | 191 |
+| 247.71 | code 191 | 191 | 191 | 192 | 191 |
+| 256.39 | trial 2 from the top, +2 %, after code 191 | 193 | 193 | 193 | 192 |
+| 263.93 | trial 2 from the top, +5 % | 195 | 194 | 195 | 194 |
+| 24.62 | code 63 | 63 | 62 | 63 | 62 |
+| 25.18 | trial 2 after a trial-1 keep, +0.5 %, after code 63 | 64 | 63 | 64 | 63 |
+| 24.62 | code 63 | 63 | 62 | 63 | 62 |
+| 25.56 | trial 2 after a trial-1 keep, +2 %, after code 63 | 65 | 64 | 65 | 63 |
+| 26.31 | trial 2 after a trial-1 keep, +5 % | 67 | 65 | 67 | 65 |
+
+The candidates come from the cell's charge in its schematic netlist (`tools/window_levels.py`, which writes the
+deck's input source). Trial 1 still keeps its candidate with the input 2 % above it, because F reaches the
+candidate late after the share (note decisions-after-a-large-swing).
+
+One sixteen-level run took 511 CPU seconds at tt (398,581 iterations, 103,593 time points), 556 at ss_cold
+(404,781 iterations, 103,962 time points) and 503 at ff_hot (388,232 iterations, 100,859 time points), and the
+eight mismatch samples 508 to 617 seconds, eleven runs sharing the eight cores. A window run took 633, 640 and
+589 CPU seconds (418,123, 425,662 and 407,176 iterations), and the running bench 1649 CPU seconds (65,707
+iterations, 12,000 time points) on the kit's logic cells, which sets CI's wall time. The design of commit 049a417
+took 1860 CPU seconds at tt in a clean-clone run on another machine and 413 on this one, so compare runs by
+their time points and iterations, which repeat.
 
 You can run every block's shortest bench at the crossings of the specification's ranges, ss at -40 C and 1.9 V
 with the passives low and ff at 105 C and 1.7 V with them high, by `make crossings` (about 4 minutes of wall
-time on eight cores). It writes `doc/crossings.md`. In the run of commit bf966b0 every binding row held there,
+time on eight cores). It writes `doc/crossings.md`. In the run of commit bf966b0, an earlier design that had neither the preamp's
+equalizers nor the new rail devices and sink reference (the crossings have not been run since), every binding
+row held there,
 and the three-level speed bench read 1.14 LSB at both crossings. Four design targets that are already open
 missed there too (follower_gain_8mv, pump_current, rail_fall and holder_droop), and the sampler's pedestal read
 0.44 and 0.89 LSB, which is listed in `signoff/pending`.
@@ -134,7 +164,7 @@ the holder, which is lighter than the top. Figures marked "hand run"
 come from single runs of the benches in `benches/model` by the make targets `model-bench` and `model-agreement`
 on the first-cut drivers; they are not part of CI yet.
 
-Two faults are planted by `signoff run` in a copy of the project, and both are caught in the run of bf966b0.
+Two faults are planted by `signoff run` in a copy of the project, and both are caught in the run of 1ba559b.
 
 | Fault | Slip | Row that fails |
 | --- | --- | --- |
