@@ -242,3 +242,5 @@ CPU seconds and 101,244 to 107,678 time points, about 15 % more, and the whole r
 - `doc/design_review.rst` holds the review of the plan, with the bench or run that covers each finding.
 - `doc/notes/` holds one short note for each design failure met so far, with its cause and fix.
 - `doc/crossings.md` holds the table that `make crossings` writes, with the commit and date of its run.
+- `layout/` holds the Magic script that draws the cell's capacitor array, the first part of the drawn core; its
+  switches, LVS and extraction are not built yet.
