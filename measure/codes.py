@@ -49,6 +49,25 @@ def read_wrdata(path, names):
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def read_table(path):
+    """Vector names and columns of an ngspice wrdata file written with one scale and a header."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path}: no simulation output")
+    with open(path) as stream:
+        header = stream.readline().split()
+    if not header:
+        raise ValueError(f"{path}: empty simulation output")
+    names = [name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name for name in header]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable simulation output ({error})") from error
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(names)} names but {data.shape[1]} columns in {data.shape[0]} rows")
+    return names, data
+
+
 def edges(time, wave, threshold, rising):
     """Times at which the wave crosses the threshold in one direction, interpolated."""
     above = wave > threshold

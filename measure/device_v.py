@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from codes import read_table
+
 # Largest voltage across any two terminals, by kit model
 RATINGS = {
     "sky130_fd_pr__nfet_01v8": 1.95, "sky130_fd_pr__nfet_01v8_lvt": 1.95,
@@ -105,19 +107,10 @@ def subckt_devices(path, cell):
 
 def read_nodes(path):
     """Time and node voltages of a wrdata file written with one scale and a header."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path}: no simulation output")
-    with open(path) as stream:
-        header = stream.readline().split()
-    if len(header) < 2:
+    names, data = read_table(path)
+    if len(names) < 2:
         raise ValueError(f"{path}: no header of vector names")
-    names = [name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name for name in header]
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable simulation output ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != len(names):
+    if data.shape[0] < 2:
         raise ValueError(f"{path}: {len(names)} names but {data.shape[1]} columns in {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: simulation output holds values that are not numbers")

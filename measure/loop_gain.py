@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from codes import read_table
+
 # A bin of FIN is a tone when it holds at least this fraction of the largest one
 TONE_FRACTION = 0.1
 
@@ -29,19 +31,8 @@ POINTS = 1 << 17
 
 def read_cases(path):
     """Time and, for each case, (FIN, F) of a wrdata file written with one scale and a header."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path}: no simulation output")
-    with open(path) as stream:
-        header = stream.readline().split()
-    if not header:
-        raise ValueError(f"{path}: empty simulation output")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable simulation output ({error})") from error
-    if not names or names[0] != "time" or data.shape[1] != len(names) or data.shape[0] < 100:
+    names, data = read_table(path)
+    if names[0] != "time" or data.shape[0] < 100:
         raise ValueError(f"{path}: expected a time column and {len(names) - 1} vectors, "
                          f"found {data.shape[1]} columns in {data.shape[0]} rows")
     columns = dict(zip(names, data.T))
