@@ -11,9 +11,9 @@ from schematic import Schematic, mim, mos, wire_load  # noqa: E402
 UM_PER_KOHM = 0.96
 
 
-def resistor(sheet, name, top, kohm, note=""):
+def resistor(sheet, name, top, kohm, note="", bottom="VSSA"):
     length = round(kohm * UM_PER_KOHM, 1)
-    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", name, {"P": top, "M": "VSSA", "B": "VSSA"},
+    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", name, {"P": top, "M": bottom, "B": "VSSA"},
                  f"L={length} model=res_high_po_0p35 spiceprefix=X mult=1", note)
 
 
@@ -42,7 +42,7 @@ def storage(sheet, name, driven, floating, note=""):
 
 
 def release_timer(sheet):
-    """EQ while a copy runs and for about 28 ns after its last switch opens."""
+    """eq high while a copy runs and for about 28 ns after its last switch opens."""
     mos(sheet, "ph", "MCP1", "copying", "CMA_B", "VDDA", "VDDA", 0.42, note="high Vt, its gate swings to VDD only")
     mos(sheet, "ph", "MCP2", "copying", "CMB_B", "VDDA", "VDDA", 0.42)
     mos(sheet, "n", "MCN1", "copying", "CMA_B", "cn", "VSSA", 0.42)
@@ -52,9 +52,7 @@ def release_timer(sheet):
 
     # delay from the end of the copy
     # The ramp starts from VSSA in every trial, because the node is cleared while the copy runs.
-    sheet.device("sky130_fd_pr/res_high_po_0p35.sym", "RDLY", {"P": "idle", "M": "delay", "B": "VSSA"},
-                 f"L={round(203 * UM_PER_KOHM, 1)} model=res_high_po_0p35 spiceprefix=X mult=1",
-                 "203 kOhm, 28 ns to mid-supply on 4 units")
+    resistor(sheet, "RDLY", "idle", 203, "203 kOhm, 28 ns to mid-supply on 4 units", bottom="delay")
     mim(sheet, "CDLY", "delay", "VSSA", 4)
     mos(sheet, "n", "MCLR", "delay", "copying", "VSSA", "VSSA", 1, note="clears the ramp while copying")
     mos(sheet, "n", "MDN", "late_b", "delay", "VSSA", "VSSA", 0.42, 0.5, note="long channel, low crowbar on the ramp")
