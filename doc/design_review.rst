@@ -422,3 +422,9 @@ voltages and supply pairings.
      - minor
      - The README gives iterations and time points beside every CPU figure and names the run that made it.
      - README
+   * - DR-45
+     - Drawn array: met4 top-plate tracks add about 0.5 pF per holder and ratio top plate; extracted, trial
+       weights read 11 to 23 % low, failing telemetry.
+     - serious
+     - Open: reset unit counts from extraction.
+     - hand run at tt
