@@ -52,8 +52,9 @@ The schematics of the cell, drivers, follower, negative rail, preamp and sampler
 
 Every figure below is on the schematic (the cell's capacitor array is drawn, but no figure includes its
 extraction). Unless a row says "hand run", it comes from one run of `.ci/run` on a clean clone of commit 1ba559b
-(22 December 2026, 42 minutes of wall time on eight cores, HOME empty, SIGNOFF OPEN). The table lists every row of the specification and the project's own rows and design
-targets, and the reasons for each open row are in `signoff/pending`.
+(22 December 2026, 42 minutes of wall time on eight cores, HOME empty, SIGNOFF OPEN). The table lists every row
+of the specification and the project's own rows and design targets, and the reasons for each open row are in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 | --- | --- | --- | --- | --- | --- |
@@ -98,11 +99,12 @@ targets, and the reasons for each open row are in `signoff/pending`.
 The sixteen codes at tt are 179, 184, 189, 194, 199, 205, 210, 215, 220, 225, 231, 236, 241, 246, 251 and 255
 for levels spaced evenly in log from 200 mV to 0.8 V, against 179, 184, 189, 195, 200, 205, 210, 215, 220, 225,
 230, 236, 241, 246, 251 and 255 from the ideal law. The worst error is the -1 LSB of the saturated code at
-0.8 V. These figures are at sixteen levels spaced evenly in log. At ss_cold the codes sit up to one code high, so a
+0.8 V. The telemetry figures hold at these sixteen levels: at ss_cold the codes sit up to one code high, so a
 level just above a code transition reads close to the limit. The storage trim is centred between tt and ss_cold
 (note copy-switches-near-0v8-at-ss-cold and review DR-38). Each mismatch sample prints the sum of its sixteen
-held values, read before the end-of-conversion clear, and these sums spread from 7006 mV to 7040 mV over the eight samples. At 8 mV the wake bench's codes are 0 at tt
-and ff_hot and 1 at ss_cold (ideal 1), in the first conversion after the release as in the later ones.
+held values, read before the end-of-conversion clear, and these sums spread from 7006 mV to 7040 mV over the
+eight samples. At 8 mV the wake bench's codes are 0 at tt and ff_hot and 1 at ss_cold (ideal 1), in the first
+conversion after the release as in the later ones.
 
 The window bench converts seventeen levels back to back. Its codes, against the ideal law's:
 
